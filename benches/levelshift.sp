@@ -1,6 +1,5 @@
 level shifters into their switch gates
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-.include $ROOT/cir/core.sp
 .include $ROOT/cir/rf_line.sp
 .options method=gear
 
@@ -83,12 +82,12 @@ rport2 rf2 0 50
 xcmp rep_tap ref_tap g_strobe cmp vddl vddh 0 comparator
 xbuf_cmp cmp_buffered cmp vddl 0 sg13g2_buf_1
 
-.save v(vddl) v(vddh) v(thru16) v(xline.xcore.x16.gt_in) v(xline.xcore.x16.gt_out) v(thru8) v(xline.xcore.x8.gt_in) v(xline.xcore.x8.gt_out) v(thru4) v(xline.xcore.x4.gt_in) v(xline.xcore.x4.gt_out) v(thru2) v(xline.xcore.x2.gt_in) v(xline.xcore.x2.gt_out) v(pad16) v(xline.xcore.x16.gp_sh) v(xline.xcore.x16.gp_in) v(xline.xcore.x16.gp_out) v(pad8) v(xline.xcore.x8.gp_sh) v(xline.xcore.x8.gp_in) v(xline.xcore.x8.gp_out) v(pad4) v(xline.xcore.x4.gp_sh) v(xline.xcore.x4.gp_in) v(xline.xcore.x4.gp_out) v(pad2) v(xline.xcore.x2.gp_sh) v(xline.xcore.x2.gp_in) v(xline.xcore.x2.gp_out) v(shunt1) v(xline.xcore.x1.g_int) v(shunt05) v(xline.xcore.x05.g_int) v(comp0) v(xline.xcore.xcomp.g0) v(xline.xcore.xreplica.g0) v(comp1) v(xline.xcore.xcomp.g1) v(xline.xcore.xreplica.g1) v(comp2) v(xline.xcore.xcomp.g2) v(xline.xcore.xreplica.g2) v(comp3) v(xline.xcore.xcomp.g3) v(replica_off) v(g_replica_off) v(strobe) v(g_strobe)
+.save v(vddl) v(vddh) v(thru16) v(xline.xcore.x16_gt_in) v(xline.xcore.x16_gt_out) v(thru8) v(xline.xcore.x8_gt_in) v(xline.xcore.x8_gt_out) v(thru4) v(xline.xcore.x4_gt_in) v(xline.xcore.x4_gt_out) v(thru2) v(xline.xcore.x2_gt_in) v(xline.xcore.x2_gt_out) v(pad16) v(xline.xcore.x16_gp_sh) v(xline.xcore.x16_gp_in) v(xline.xcore.x16_gp_out) v(pad8) v(xline.xcore.x8_gp_sh) v(xline.xcore.x8_gp_in) v(xline.xcore.x8_gp_out) v(pad4) v(xline.xcore.x4_gp_sh) v(xline.xcore.x4_gp_in) v(xline.xcore.x4_gp_out) v(pad2) v(xline.xcore.x2_gp_sh) v(xline.xcore.x2_gp_in) v(xline.xcore.x2_gp_out) v(shunt1) v(xline.xcore.x1_g_int) v(shunt05) v(xline.xcore.x05_g_int) v(comp0) v(xline.xcore.xcomp_g0) v(xline.xcore.xreplica_g0) v(comp1) v(xline.xcore.xcomp_g1) v(xline.xcore.xreplica_g1) v(comp2) v(xline.xcore.xcomp_g2) v(xline.xcore.xreplica_g2) v(comp3) v(xline.xcore.xcomp_g3) v(replica_off) v(g_replica_off) v(strobe) v(g_strobe)
 .tran 0.5n 200n
 .control
 run
 set wr_singlescale
 set wr_vecnames
-wrdata levelshift.txt v(vddl) v(vddh) v(thru16) v(xline.xcore.x16.gt_in) v(xline.xcore.x16.gt_out) v(thru8) v(xline.xcore.x8.gt_in) v(xline.xcore.x8.gt_out) v(thru4) v(xline.xcore.x4.gt_in) v(xline.xcore.x4.gt_out) v(thru2) v(xline.xcore.x2.gt_in) v(xline.xcore.x2.gt_out) v(pad16) v(xline.xcore.x16.gp_sh) v(xline.xcore.x16.gp_in) v(xline.xcore.x16.gp_out) v(pad8) v(xline.xcore.x8.gp_sh) v(xline.xcore.x8.gp_in) v(xline.xcore.x8.gp_out) v(pad4) v(xline.xcore.x4.gp_sh) v(xline.xcore.x4.gp_in) v(xline.xcore.x4.gp_out) v(pad2) v(xline.xcore.x2.gp_sh) v(xline.xcore.x2.gp_in) v(xline.xcore.x2.gp_out) v(shunt1) v(xline.xcore.x1.g_int) v(shunt05) v(xline.xcore.x05.g_int) v(comp0) v(xline.xcore.xcomp.g0) v(xline.xcore.xreplica.g0) v(comp1) v(xline.xcore.xcomp.g1) v(xline.xcore.xreplica.g1) v(comp2) v(xline.xcore.xcomp.g2) v(xline.xcore.xreplica.g2) v(comp3) v(xline.xcore.xcomp.g3) v(replica_off) v(g_replica_off) v(strobe) v(g_strobe)
+wrdata levelshift.txt v(vddl) v(vddh) v(thru16) v(xline.xcore.x16_gt_in) v(xline.xcore.x16_gt_out) v(thru8) v(xline.xcore.x8_gt_in) v(xline.xcore.x8_gt_out) v(thru4) v(xline.xcore.x4_gt_in) v(xline.xcore.x4_gt_out) v(thru2) v(xline.xcore.x2_gt_in) v(xline.xcore.x2_gt_out) v(pad16) v(xline.xcore.x16_gp_sh) v(xline.xcore.x16_gp_in) v(xline.xcore.x16_gp_out) v(pad8) v(xline.xcore.x8_gp_sh) v(xline.xcore.x8_gp_in) v(xline.xcore.x8_gp_out) v(pad4) v(xline.xcore.x4_gp_sh) v(xline.xcore.x4_gp_in) v(xline.xcore.x4_gp_out) v(pad2) v(xline.xcore.x2_gp_sh) v(xline.xcore.x2_gp_in) v(xline.xcore.x2_gp_out) v(shunt1) v(xline.xcore.x1_g_int) v(shunt05) v(xline.xcore.x05_g_int) v(comp0) v(xline.xcore.xcomp_g0) v(xline.xcore.xreplica_g0) v(comp1) v(xline.xcore.xcomp_g1) v(xline.xcore.xreplica_g1) v(comp2) v(xline.xcore.xcomp_g2) v(xline.xcore.xreplica_g2) v(comp3) v(xline.xcore.xcomp_g3) v(replica_off) v(g_replica_off) v(strobe) v(g_strobe)
 .endc
 .end

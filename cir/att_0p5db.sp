@@ -1,6 +1,6 @@
 .subckt att_0p5db node g vddh vss
 
-xr_leg node leg vss rppd w=4u l=6.096u b=0 ; about 450 ohm with the switch, trimmed for 0.5 dB in the line
+xr_leg node leg vss rppd w=4u l=4.415u b=0 ; about 340 ohm with the switch, 0.5 dB in the line on the extracted core
 xm_leg leg g_int vss body_leg sg13_hv_nmos w=40u l=0.45u ng=4 as=7.6p ad=7.6p ps=21.52u pd=21.52u ; on-resistance about a tenth of the leg
 xr_g g g_int vss rhigh w=0.5u l=24u b=0 ; gate time constant under 10 ns
 
@@ -13,8 +13,4 @@ xw_leg body_leg ring_leg vss isolbox l=8.7u w=15u ; 4 fingers at 0.83 um by 10 u
 xr_body_leg body_leg vss vss rhigh w=0.5u l=16u b=0 ; body at vss for DC, far above its 5 GHz reactance
 xr_ring_leg ring_leg vddh vss rhigh w=0.5u l=16u b=0 ; ring at VDDH for DC, floating at RF
 .nodeset v(body_leg)=0 v(ring_leg)=3.3
-
-* WIRE LOADS
-cw_leg leg vss 2f ; wire estimate
-cw_g g vss 3f ; wire estimate
 .ends att_0p5db

@@ -9,10 +9,10 @@ xm_thru_shunt mid gp_sh vss body_thru_shunt sg13_hv_nmos w=150u l=0.45u ng=15 as
 xm_pad_in in gp_in pad_a body_pad_in sg13_hv_nmos w=300u l=0.45u ng=30 as=57p ad=57p ps=31.4u pd=31.4u ; as wide as the through switches, so that on-resistance shifts cancel between the paths
 xr_series_in pad_a pad_c vss rppd w=20u l=2.494u b=0 ; series arm, all rppd so that the pad scales with the sheet
 xr_series_out pad_c pad_b vss rppd w=20u l=2.494u b=0 ; series arm, all rppd so that the pad scales with the sheet
-xr_shunt pad_c vss vss rppd w=40u l=2.323u b=0 ; shunt arm, trimmed at 5.5 GHz in the line
+xr_shunt pad_c vss vss rppd w=40u l=2.27u b=0 ; shunt arm, 0.3 dB light at 5.5 GHz in the line on the extracted core
 xm_pad_out pad_b gp_out out body_pad_out sg13_hv_nmos w=300u l=0.45u ng=30 as=57p ad=57p ps=31.4u pd=31.4u ; matches the input switch
-xc_pad_in pad_a vss cap_cmim w=3.45u l=3.45u ; 18.4 fF delays the pad path to the through path phase
-xc_pad_out pad_b vss cap_cmim w=3.45u l=3.45u ; 18.4 fF delays the pad path to the through path phase
+xc_pad_in pad_a vss cap_cmim w=3.275u l=3.275u ; 16.6 fF sets the pad state to -0.6 deg on the extracted core
+xc_pad_out pad_b vss cap_cmim w=3.275u l=3.275u ; 16.6 fF sets the pad state to -0.6 deg on the extracted core
 
 * GATE RESISTORS
 xr_gt_in g_thru gt_in vss rhigh w=0.5u l=4.762u b=0 ; gate time constant about 10 ns
@@ -53,10 +53,4 @@ xr_ring_pad_out ring_pad_out vddh vss rhigh w=0.5u l=16u b=0 ; ring at VDDH for 
 
 * DC RETURN
 xr_bleed in vss vss rhigh w=0.5u l=16u b=0 ; keeps the line at 0 V with every bit in its through state
-
-* WIRE LOADS
-cw_mid mid vss 4f ; wire estimate
-cw_pad pad_a vss 4f ; wire estimate
-cw_g_thru g_thru vss 5f ; wire estimate
-cw_g_pad g_pad vss 5f ; wire estimate
 .ends att_16db

@@ -1,6 +1,6 @@
 .subckt att_1db node g vddh vss
 
-xr_leg node leg vss rppd w=6u l=4.659u b=0 ; about 230 ohm with the switch, trimmed for 1 dB in the line
+xr_leg node leg vss rppd w=6u l=2.86u b=0 ; about 150 ohm with the switch, 1 dB in the line on the extracted core
 xm_leg leg g_int vss body_leg sg13_hv_nmos w=80u l=0.45u ng=8 as=15.2p ad=15.2p ps=23.04u pd=23.04u ; on-resistance about a tenth of the leg
 xr_g g g_int vss rhigh w=0.5u l=17.857u b=0 ; gate time constant under 10 ns
 
@@ -13,8 +13,4 @@ xw_leg body_leg ring_leg vss isolbox l=12.02u w=15u ; 8 fingers at 0.83 um by 10
 xr_body_leg body_leg vss vss rhigh w=0.5u l=16u b=0 ; body at vss for DC, far above its 5 GHz reactance
 xr_ring_leg ring_leg vddh vss rhigh w=0.5u l=16u b=0 ; ring at VDDH for DC, floating at RF
 .nodeset v(body_leg)=0 v(ring_leg)=3.3
-
-* WIRE LOADS
-cw_leg leg vss 2f ; wire estimate
-cw_g g vss 3f ; wire estimate
 .ends att_1db

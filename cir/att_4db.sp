@@ -4,13 +4,13 @@
 xm_thru_in in gt_in mid body_thru_in sg13_hv_nmos w=300u l=0.45u ng=30 as=57p ad=57p ps=31.4u pd=31.4u ; reference-state loss budget, L 0.45 with no DC across
 xm_thru_out mid gt_out out body_thru_out sg13_hv_nmos w=300u l=0.45u ng=30 as=57p ad=57p ps=31.4u pd=31.4u ; matches the input switch
 xm_thru_shunt mid gp_sh vss body_thru_shunt sg13_hv_nmos w=50u l=0.45u ng=5 as=9.5p ad=9.5p ps=21.9u pd=21.9u ; grounds the off through path
-xc_mid mid vss cap_cmim w=5.55u l=5.55u ; 47.1 fF delays the through path to the pad path phase
+xc_mid mid vss cap_cmim w=9.305u l=9.305u ; 131.4 fF delays the through path, pad state at -0.6 deg on the extracted core
 
 * PAD PATH
 xm_pad_in in gp_in pad_a body_pad_in sg13_hv_nmos w=300u l=0.45u ng=30 as=57p ad=57p ps=31.4u pd=31.4u ; as wide as the through switches, so that on-resistance shifts cancel between the paths
 xr_series_in pad_a pad_c vss rppd w=60u l=2.427u b=0 ; series arm, all rppd so that the pad scales with the sheet
 xr_series_out pad_c pad_b vss rppd w=60u l=2.427u b=0 ; series arm, all rppd so that the pad scales with the sheet
-xr_shunt pad_c vss vss rppd w=10u l=3.624u b=0 ; shunt arm, trimmed at 5.5 GHz in the line
+xr_shunt pad_c vss vss rppd w=10u l=3.59u b=0 ; shunt arm, 4 dB at 5.5 GHz in the line on the extracted core
 xm_pad_out pad_b gp_out out body_pad_out sg13_hv_nmos w=300u l=0.45u ng=30 as=57p ad=57p ps=31.4u pd=31.4u ; matches the input switch
 
 * GATE RESISTORS
@@ -52,10 +52,4 @@ xr_ring_pad_out ring_pad_out vddh vss rhigh w=0.5u l=16u b=0 ; ring at VDDH for 
 
 * DC RETURN
 xr_bleed in vss vss rhigh w=0.5u l=16u b=0 ; keeps the line at 0 V with every bit in its through state
-
-* WIRE LOADS
-cw_mid mid vss 4f ; wire estimate
-cw_pad pad_a vss 4f ; wire estimate
-cw_g_thru g_thru vss 5f ; wire estimate
-cw_g_pad g_pad vss 5f ; wire estimate
 .ends att_4db

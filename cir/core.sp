@@ -13,11 +13,4 @@ x8 n8_in n8_out g_thru8 g_pad8 vddh vss att_8db
 
 * CALIBRATION REPLICA
 xreplica rep_tap ref_tap g_replica_off g_comp0 g_comp1 g_comp2 vddh vss replica
-
-* WIRE LOADS
-cw_g_comp0 g_comp0 vss 8f ; wire estimate, core leg to replica
-cw_g_comp1 g_comp1 vss 8f ; wire estimate, core leg to replica
-cw_g_comp2 g_comp2 vss 8f ; wire estimate, core leg to replica
-cw_rep_tap rep_tap vss 15f ; wire estimate, to the comparator
-cw_ref_tap ref_tap vss 15f ; wire estimate, to the comparator
 .ends core

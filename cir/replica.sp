@@ -3,42 +3,57 @@
 * POWER SWITCH
 xm_power supply g_replica_off vddh vddh sg13_hv_pmos w=200u l=0.5u ng=20 as=38p ad=38p ps=27.6u pd=27.6u ; drop under 0.1 V at 3.3 mA, L 0.5 for full VDDH when off
 
+* Both arms are 2 kohm from supply to vss and carry equal switches at equal DC levels, the first near half
+* the supply and the second near the tap. A shift of either switch's on-resistance then moves both taps by
+* the same share, so the ratio follows the pads alone. Every arm resistor is rppd of one length (19 um)
+* with its value set by its width, so that the contact resistance, whose temperature coefficient differs
+* from the body's, is the same share of every resistor. Each is split in two equal halves for a
+* common-centroid layout.
+
 * ATTENUATED 8 DB PATH
-xr_rep_source supply rep_in vss rppd w=2u l=7.445u b=0 ; 20 times the line impedance
-xm_rep_in rep_in g_on rep_a vss sg13_hv_nmos w=36u l=0.45u ng=4 as=6.84p ad=6.84p ps=19.52u pd=19.52u ; 20 times the pad switch on-resistance with its source near 1.55 V
-xr_rep_series_in rep_a rep_c vss rppd w=2u l=2.981u b=0 ; 20 times the series arm
-xr_rep_shunt rep_c vss vss rppd w=2u l=7.259u b=0 ; 20 times the shunt arm
-xr_rep_series_out rep_c rep_b vss rppd w=2u l=2.981u b=0 ; 20 times the series arm
-xm_rep_out rep_b g_on rep_tap vss sg13_hv_nmos w=18u l=0.45u ng=2 as=3.42p ad=3.42p ps=18.76u pd=18.76u ; 20 times the pad switch on-resistance with its source near 0.6 V
-xr_rep_load rep_tap vss vss rppd w=2u l=7.445u b=0 ; 20 times the line impedance
+xr_rep_source_a supply rep_s vss rppd w=10.015u l=19u b=0 ; half of 1 kohm, 20 times the line impedance
+xr_rep_source_b rep_s rep_in vss rppd w=10.015u l=19u b=0 ; second half
+xm_rep_in rep_in g_on rep_a vss sg13_hv_nmos w=200u l=0.45u ng=20 as=38p ad=38p ps=27.6u pd=27.6u ; 19 ohm with its source near half the supply, 1% of the arm
+xr_rep_series_in_a rep_a rep_ai vss rppd w=25.235u l=19u b=0 ; half of the series arm, 416 ohm for 7.7 dB less the switch
+xr_rep_series_in_b rep_ai rep_c vss rppd w=25.235u l=19u b=0 ; second half
+xr_rep_shunt_a rep_c rep_cs vss rppd w=10.085u l=19u b=0 ; half of the 993 ohm shunt arm
+xr_rep_shunt_b rep_cs vss vss rppd w=10.085u l=19u b=0 ; second half
+xr_rep_series_out_a rep_c rep_bo vss rppd w=26.225u l=19u b=0 ; half of the series arm, 416 ohm less the switch
+xr_rep_series_out_b rep_bo rep_b vss rppd w=26.225u l=19u b=0 ; second half
+xm_rep_out rep_b g_on rep_tap vss sg13_hv_nmos w=50u l=0.45u ng=5 as=9.5p ad=9.5p ps=21.9u pd=21.9u ; 34 ohm with its source at the tap
+xr_rep_load_a rep_tap rep_l vss rppd w=10.015u l=19u b=0 ; half of 1 kohm, 20 times the line impedance
+xr_rep_load_b rep_l vss vss rppd w=10.015u l=19u b=0 ; second half
 
 * COMP COPY
-xr_leg0 rep_in leg0 vss rppd w=0.5u l=68.038u b=0 ; 0.1 dB leg, sized so that one code moves the tap by about 1.3%
-xm_leg0 leg0 g0 vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.19p ad=0.19p ps=2.38u pd=2.38u ; on-resistance a few percent of the leg
+* Each leg gives the tap the step that the matching core leg gives the line at 5.5 GHz (0.088, 0.203 and
+* 0.422 dB), which is 12% under its DC step because the line's impedance at the comp node is below 50 ohm.
+xr_leg0 rep_in leg0 vss rppd w=0.5u l=89.84u b=0 ; 0.088 dB leg, 49.1 kohm with its switch
+xm_leg0 leg0 g0 vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.095p ad=0.095p ps=1.38u pd=1.38u ; 2.8 kohm, near the core leg's share of its leg
 xr_g0 g_comp0 g0 vss rhigh w=0.5u l=24u b=0 ; same gate line as the core leg
-xr_leg1 rep_in leg1 vss rppd w=0.5u l=32.53u b=0 ; 0.2 dB leg, sized so that one code moves the tap by about 1.3%
-xm_leg1 leg1 g1 vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.19p ad=0.19p ps=2.38u pd=2.38u ; on-resistance a few percent of the leg
+xr_leg1 rep_in leg1 vss rppd w=0.5u l=38.17u b=0 ; 0.203 dB leg, 21.2 kohm with its switch
+xm_leg1 leg1 g1 vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.19p ad=0.19p ps=2.38u pd=2.38u ; 1.4 kohm, as xm_leg0
 xr_g1 g_comp1 g1 vss rhigh w=0.5u l=24u b=0 ; same gate line as the core leg
-xr_leg2 rep_in leg2 vss rppd w=0.5u l=15.667u b=0 ; 0.4 dB leg, sized so that one code moves the tap by about 1.3%
-xm_leg2 leg2 g2 vss vss sg13_hv_nmos w=1.5u l=0.45u ng=1 as=0.285p ad=0.285p ps=3.38u pd=3.38u ; on-resistance a few percent of the leg
+xr_leg2 rep_in leg2 vss rppd w=0.5u l=17.93u b=0 ; 0.422 dB leg, 10.1 kohm with its switch
+xm_leg2 leg2 g2 vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.38p ad=0.38p ps=4.38u pd=4.38u ; 700 ohm, as xm_leg0
 xr_g2 g_comp2 g2 vss rhigh w=0.5u l=24u b=0 ; same gate line as the core leg
 
 * THROUGH PATH AND DIVIDER
-xr_ref_source supply ref_in vss rppd w=2u l=7.445u b=0 ; 20 times the line impedance
-xm_ref_in ref_in g_on ref_a vss sg13_hv_nmos w=28u l=0.45u ng=3 as=5.32p ad=5.32p ps=19.807u pd=19.807u ; narrower than the 20 times scale so that the reference follows the line over the corners
-* The rhigh segment follows its own sheet and temperature shifts, which move the reference
-* the way the best code of the line moves between corners (up at slow and cold, down when hot).
-xr_trim ref_a ref_h vss rhigh w=5u l=0.66u b=0 ; about 210 ohm, sized to track the best code over the corners
-xr_upper ref_h ref_b vss rppd w=2u l=2.87u b=0 ; with the trim and lower arm, half an LSB heavy so that the search lands on the code best at RF
-xm_ref_mid ref_b g_on ref_tap vss sg13_hv_nmos w=18u l=0.45u ng=2 as=3.42p ad=3.42p ps=18.76u pd=18.76u ; 20 times the through switch on-resistance with its source near 0.6 V
-xr_lower ref_tap vss vss rppd w=2u l=2.857u b=0 ; sets the divider ratio
+xr_ref_source_a supply ref_s vss rppd w=10.015u l=19u b=0 ; half of 1 kohm, as the attenuated path
+xr_ref_source_b ref_s ref_in vss rppd w=10.015u l=19u b=0 ; second half
+* The comp legs load rep_in, so an always-on leg loads ref_in alike, as the legs do midway between codes 3
+* and 4. Both first switches then sit at the same level at the deciding trials.
+xr_ref_leg ref_in ref_leg vss rppd w=0.5u l=24.25u b=0 ; 13.3 kohm with its switch
+xm_ref_leg ref_leg g_on vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.38p ad=0.38p ps=4.38u pd=4.38u ; as xm_leg2
+xm_ref_in ref_in g_on ref_a vss sg13_hv_nmos w=200u l=0.45u ng=20 as=38p ad=38p ps=27.6u pd=27.6u ; equal to xm_rep_in at the same source level
+xr_upper_a ref_a ref_u vss rppd w=18.675u l=19u b=0 ; half of the 536 ohm upper arm, which brings the arm to 2 kohm
+xr_upper_b ref_u ref_b vss rppd w=18.675u l=19u b=0 ; second half
+xm_ref_mid ref_b g_on ref_tap vss sg13_hv_nmos w=50u l=0.45u ng=5 as=9.5p ad=9.5p ps=21.9u pd=21.9u ; equal to xm_rep_out at the same source level
+* The lower arm sets ref_tap midway between rep_tap at codes 3 and 4, so that the search rounds to the
+* code at which the 8 dB state is 8.00 dB at 5.5 GHz.
+xr_lower_a ref_tap ref_l vss rppd w=24.395u l=19u b=0 ; half of the 411 ohm lower arm
+xr_lower_b ref_l vss vss rppd w=24.395u l=19u b=0 ; second half
 
 * SWITCH GATES
 * The replica switches are always on, and the power switch gates the current.
 xr_g_on vddh g_on vss rhigh w=0.5u l=24u b=0 ; holds the gates at VDDH with no static load
-
-* WIRE LOADS
-cw_supply supply vss 10f ; wire estimate
-cw_rep_tap rep_tap vss 10f ; wire estimate
-cw_ref_tap ref_tap vss 10f ; wire estimate
 .ends replica

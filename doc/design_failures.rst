@@ -37,11 +37,62 @@ pad arms are all rppd, so a bit alone moves at most 0.06 dB over the corners.
 Replica missing the best code
 -----------------------------
 
-The replica picked 1 to 3 codes away from the code best at RF (5 against 4 at ss_hot, 2 against 1 at ff_cold, 3
-against 4 at ss_cold). An rhigh trim of about 210 ohm in the divider's upper arm and a narrower first reference
-switch bring the pick onto the best code at all four corners. This is a fit at those corners, not a copy of what
-moves the best code (the uncalibrated sheet error of the shunt bits, the comp strength and the line around the
-large bits), so it may not hold between them or under mismatch.
+The first replica picked 1 to 3 codes away from the code best at RF (5 against 4 at ss_hot, 2 against 1 at
+ff_cold, 3 against 4 at ss_cold). An rhigh trim of about 210 ohm in the divider's upper arm and a narrower first
+reference switch brought the pick onto the best code at all four corners. That was a fit at those corners, and it
+failed between them: with its switches' sources at 0.6 and 1.5 V the replica followed VDDH, so at ss, -40 C and
+VDDH 3.0 V it picked 6 where the line wanted 4.
+
+The replica now tracks by construction. Both arms are 2 kohm and carry equal switches at equal DC levels, the
+rhigh trim is gone, every arm resistor is rppd of one length in two halves, and an always-on leg at the
+reference arm's input loads it as the comp copy legs load the attenuated arm. A DC sweep of the replica alone
+over tt, ss and ff, the three resistor corners, -40, 27 and 125 C and VDDH 3.0, 3.3 and 3.6 V (81 points, each
+an operating point of cir/replica.sp at that condition) puts the tap crossing between codes 3.45 and 3.61, so
+the pick is 3 everywhere. The first design spanned 3.27 to 4.20 over the same grid.
+
+Calibration blind to the rppd sheet (open)
+------------------------------------------
+
+With the replica fixed at code 3, sparam (schematic) gives these best codes and RMS amplitude errors, the
+latter the worst of the pick and one code either side:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Best code
+     - RMS error (dB)
+   * - tt
+     - 3
+     - 0.213
+   * - ss_hot
+     - 4
+     - 0.294
+   * - ff_cold
+     - 1
+     - 0.509
+   * - ss_cold
+     - 5
+     - 0.383
+   * - tt, resistors and capacitors bcs
+     - 1
+     - 0.515
+   * - tt, resistors and capacitors wcs
+     - 4
+     - 0.365
+
+The runs are `signoff sim signoff/shimstep.toml sparam --corner tt,ss_hot,ff_cold,ss_cold` and
+`signoff sim benches/crossings.toml sparam --corner tt_bcs,tt_wcs`. The best code does not move with the
+transistors or the temperature at typical resistors, and moves about two codes for 10% of rppd sheet. Every
+step of the line is rppd against the fixed 50 ohm ports and the fixed switch resistance. At bcs the 0.5 and
+1 dB bits are 11% heavy, the 2 and 4 dB bits 3% heavy, because the fixed switch resistance is a large share of
+their series arms, the large bits 0.1 dB heavy at code 0, and the comp legs 11% strong. The replica holds
+nothing but rppd ratios and switches, and a change of sheet is to it the same as a change of switch resistance,
+which it must cancel to stay off VDDH and temperature. No ratio on the chip carries the 50 ohm, so the
+calibration cannot follow the sheet. The rms_amplitude_error row is missed at ff_cold and at every bcs
+condition. This is the first recorded attempt on that row with the replica tracking by construction. Lowering
+the line's own sheet sensitivity (a smaller share of switch resistance in the T-bits' series arms, with wider
+switches and a new line) is the next.
 
 DC pick one code above the search
 ---------------------------------
@@ -50,15 +101,17 @@ cal at tt loaded code 2 where the DC pick said 3, with rep_tap 1.0 mV above ref_
 at code 3. Both were right about the taps. The DC pick counted the codes whose tap lies above the reference, while
 the controller keeps a trial bit only while the tap at the trial code lies above it, which returns one code less.
 The divider had been set half an LSB light to suit the count. The DC pick now runs the controller's own search on
-the swept taps, and the divider's upper arm is 0.17 um longer, half an LSB heavy as planned, so that the search
-lands on the code best at RF at every corner (3 at tt, 4 at ss_hot, 1 at ff_cold, 5 at ss_cold).
+the swept taps, and the divider is half an LSB heavy as planned. In the present replica ref_tap lies midway
+between rep_tap at codes 3 and 4 at tt.
 
 Replica code step compressed
 ----------------------------
 
 One code first moved rep_tap by 0.87% instead of 1.16%. Pulling the replica's input node down raises the gate drive
-of its switches, which lowers their on-resistance and partly cancels the leg. The copy legs are now 16% below 20
-times the core legs.
+of its switches, which lowers their on-resistance and partly cancels the leg. In the present replica the first
+switch is 200 um and 1% of its arm, so that effect is gone, and each copy leg is sized for the step that its core
+leg gives the line at 5.5 GHz at tt (0.088, 0.203 and 0.422 dB), which is 12% under the leg's DC step. A DC sweep
+of the replica at tt gives steps of 0.088, 0.202 and 0.421 dB.
 
 Large bits too sensitive to on-resistance
 -----------------------------------------

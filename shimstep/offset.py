@@ -1,4 +1,4 @@
-"""Comparator offset from the decisions of a slow differential ramp."""
+"""Comparator offset and held difference from the decisions of a slow differential staircase."""
 
 import sys
 
@@ -7,52 +7,76 @@ import numpy as np
 from shimstep.spice import SimulationError, folder, read_table
 from shimstep.waveform import MeasurementError
 
-COLUMNS = ("clk", "inp", "inn", "out", "vddl", "vddh")
+COLUMNS = ("strobe", "g_strobe", "inp", "inn", "gp", "gn", "cmp", "vddl", "vddh")
 CHECKED = 3e-3  # decisions at this difference and beyond must be right
-SETTLE = 2e-9  # the decision is read this long before the end of evaluation
+
+
+def _edges(time, signal, level, rising):
+    """Crossing times of level, linearly interpolated."""
+    above = signal > level
+    index = np.flatnonzero(~above[:-1] & above[1:] if rising else above[:-1] & ~above[1:])
+    fraction = (level - signal[index]) / (signal[index + 1] - signal[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
 
 
 def decisions(time, vectors):
-    """Input difference at each rising clock edge and the decision read before the next fall."""
+    """Input difference, held difference and decision of each evaluation.
+
+    An evaluation runs from a rise of the shifted strobe to the next fall of the strobe on VDDL, the
+    clock edge at which the controller reads cmp. The decision and the held difference are read at
+    that edge, when both drains of the input pair have returned to the tail and no longer pull the
+    held gates apart. The input difference is read as the evaluation starts."""
     time = np.asarray(time, float)
-    if time.ndim != 1 or time.size < 2 or np.any(np.diff(time) < 0):
-        raise MeasurementError("the time column is empty or runs backwards")
+    if time.ndim != 1 or time.size < 2 or np.any(np.diff(time) <= 0):
+        raise MeasurementError("the time column is empty or does not run forwards")
+    values = {}
     for name in COLUMNS:
-        if name not in vectors or not np.all(np.isfinite(vectors[name])):
-            raise MeasurementError(f"{name} is missing or has non-finite values")
-    clock = np.asarray(vectors["clk"], float) > 0.5 * np.median(vectors["vddh"])
-    rises = np.flatnonzero(~clock[:-1] & clock[1:]) + 1
-    falls = np.flatnonzero(clock[:-1] & ~clock[1:]) + 1
-    difference, decided = [], []
-    for rise in rises:
-        later = falls[falls > rise]
+        if name not in vectors:
+            raise MeasurementError(f"{name} is missing")
+        values[name] = np.asarray(vectors[name], float)
+        if values[name].shape != time.shape or not np.all(np.isfinite(values[name])):
+            raise MeasurementError(f"{name} has the wrong length or non-finite values")
+    starts = _edges(time, values["g_strobe"], 0.5 * np.median(values["vddh"]), rising=True)
+    reads = _edges(time, values["strobe"], 0.5 * np.median(values["vddl"]), rising=False)
+    difference, held, decided = [], [], []
+    for start in starts:
+        later = reads[reads > start]
         if later.size == 0:
             break
-        read = time[later[0]] - SETTLE
-        if read <= time[rise]:
-            raise MeasurementError("an evaluation phase is shorter than the read margin")
-        difference.append(np.interp(time[rise], time, vectors["inp"] - vectors["inn"]))
-        decided.append(np.interp(read, time, vectors["out"]) > 0.5 * np.interp(read, time, vectors["vddl"]))
+        read = later[0]
+        at = lambda name: np.interp(read, time, values[name])
+        difference.append(np.interp(start, time, values["inp"] - values["inn"]))
+        held.append(at("gp") - at("gn"))
+        decided.append(at("cmp") > 0.5 * at("vddl"))
     if len(decided) < 4:
-        raise MeasurementError(f"only {len(decided)} complete clock periods")
-    return np.array(difference), np.array(decided)
+        raise MeasurementError(f"only {len(decided)} complete evaluations")
+    return np.array(difference), np.array(held), np.array(decided)
 
 
 def offset(difference, decided):
-    """Input difference at which the decision turns high, and the wrong decisions at that threshold.
+    """Difference at which the decision turns high, and the wrong decisions at that threshold.
 
     The threshold is the one that the fewest decisions contradict, halfway between neighbouring
-    differences. A ramp whose decisions never change cannot give it."""
+    differences. A staircase whose decisions never change cannot give it."""
     order = np.argsort(difference)
     difference, decided = np.asarray(difference)[order], np.asarray(decided)[order]
     if decided.all() or not decided.any():
-        raise MeasurementError("the decision does not change over the ramp")
+        raise MeasurementError("the decision does not change over the staircase")
     # errors when the threshold sits below sample k: highs before k and lows from k on
     highs_before = np.concatenate(([0], np.cumsum(decided)))
     lows_after = np.concatenate((np.cumsum((~decided)[::-1])[::-1], [0]))
     errors = highs_before + lows_after
     best = int(np.argmin(errors[1:-1])) + 1
     return 0.5 * (difference[best - 1] + difference[best]), int(errors[best])
+
+
+def hold(difference, held):
+    """Gain from input to held difference, and the held difference at zero input, by a straight-line fit."""
+    difference, held = np.asarray(difference, float), np.asarray(held, float)
+    if np.ptp(difference) <= 0:
+        raise MeasurementError("the input difference does not change")
+    gain, intercept = np.polyfit(difference, held, 1)
+    return float(gain), float(intercept)
 
 
 def wrong_beyond(difference, decided, limit=CHECKED):
@@ -64,12 +88,17 @@ def wrong_beyond(difference, decided, limit=CHECKED):
 def main():
     try:
         time, vectors = read_table(folder() / "cmpoffset.txt", COLUMNS)
-        difference, decided = decisions(time, vectors)
+        difference, held, decided = decisions(time, vectors)
         threshold, contradicted = offset(difference, decided)
+        held_threshold, _ = offset(held, decided)
+        gain, intercept = hold(difference, held)
     except (SimulationError, MeasurementError, ValueError) as error:
         print(f"offset: {error}", file=sys.stderr)
         return 1
     print(f"offset_mv = {threshold * 1e3:.4f}")
+    print(f"held_offset_mv = {held_threshold * 1e3:.4f}")
+    print(f"hold_gain = {gain:.4f}")
+    print(f"hold_error_mv = {intercept * 1e3:.4f}")
     print(f"decision_errors = {wrong_beyond(difference, decided)}")
     print(f"contradicted_decisions = {contradicted}")
     return 0

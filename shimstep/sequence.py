@@ -1,8 +1,9 @@
 """Stimulus of the whole-circuit runs: supply ramps, bench clock, attenuation words and RF bursts."""
 
+import re
 from dataclasses import dataclass, field
 
-from .spice import ROOT, prelude
+from .spice import ROOT, SimulationError, prelude
 
 PERIOD = 100e-9
 EDGE = 2e-9
@@ -93,6 +94,8 @@ def project_files(where, *names):
         body = (ROOT / name).read_text().replace("$ROOT", str(ROOT))
         image = ROOT / "build/rtl/shimstep_ctrl.vvp"
         if str(image) in body:
+            if not image.exists():
+                raise SimulationError(f"the co-simulation image {image} is missing: run make first")
             link = where / "ctrl.vvp"
             link.unlink(missing_ok=True)
             link.symlink_to(image)
@@ -101,12 +104,12 @@ def project_files(where, *names):
     return "\n".join(text)
 
 
-def supplies(schedule):
-    return ["* SUPPLIES",
-            f"vvddh_source vddh_source 0 {_pwl([(0, 0), (schedule.vddh_start, 0), (schedule.vddh_start + schedule.vddh_ramp, '{vddh}')])}",
-            "rvddh vddh_source vddh 0.5",
-            f"vvddl_source vddl_source 0 {_pwl([(0, 0), (schedule.vddl_start, 0), (schedule.vddl_start + schedule.vddl_ramp, '{vdd}')])}",
-            "rvddl vddl_source vddl 0.5"]
+def supplies(schedule, steady=False):
+    """Both supplies through 0.5 ohm, ramped, or held at their final values for an operating point."""
+    vddh = "dc {vddh}" if steady else _pwl([(0, 0), (schedule.vddh_start, 0), (schedule.vddh_start + schedule.vddh_ramp, "{vddh}")])
+    vddl = "dc {vdd}" if steady else _pwl([(0, 0), (schedule.vddl_start, 0), (schedule.vddl_start + schedule.vddl_ramp, "{vdd}")])
+    return ["* SUPPLIES", f"vvddh_source vddh_source 0 {vddh}", "rvddh vddh_source vddh 0.5",
+            f"vvddl_source vddl_source 0 {vddl}", "rvddl vddl_source vddl 0.5"]
 
 
 def clock_and_word(schedule, stop):
@@ -119,6 +122,50 @@ def clock_and_word(schedule, stop):
     return lines
 
 
+# CORE AT DC
+# The core with its line nodes joined and held by both 50 ohm ports, its through paths on and its pads and
+# shunt legs off, as during calibration. The replica and comp lines stay free.
+CORE_AT_DC = [
+    "xcore line line line line line line line line line line line vddh vss vddh vss vddh vss vddh vss vss vss",
+    "+ g_comp0 g_comp1 g_comp2 g_comp3 g_replica_off rep_tap ref_tap vddh vss core",
+    "rline line vss 25 ; both 50 ohm ports, as the line shows them at DC",
+]
+
+# CALIBRATION PATH
+# The top less the line's inductors and the shifters of the line's own switches.
+OFF_PATH = re.compile(r"(xline|xls_(thru|pad|shunt)\w*|cw_(thru|pad|shunt)\w*)$")
+PATH_PARTS = ["* CORE", *CORE_AT_DC]
+
+
+def statements(text):
+    """SPICE lines with their continuations joined."""
+    joined = []
+    for line in text.splitlines():
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:].strip()
+        else:
+            joined.append(line)
+    return joined
+
+
+def calibration_path():
+    """cir/shimstep.sp as the subcircuit shimstep_cal, with the same ports."""
+    kept = []
+    for line in statements((ROOT / "cir/shimstep.sp").read_text()):
+        words = line.split()
+        if words and words[0] == ".subckt":
+            line = line.replace(".subckt shimstep ", ".subckt shimstep_cal ", 1)
+        elif words and words[0] == ".ends":
+            kept += PATH_PARTS
+            line = ".ends shimstep_cal"
+        elif words and OFF_PATH.match(words[0].lower()):
+            continue
+        kept.append(line)
+    if not any(line.startswith(".subckt shimstep_cal ") for line in kept):
+        raise SimulationError("cir/shimstep.sp has no subcircuit shimstep")
+    return "* calibration path of cir/shimstep.sp\n" + "\n".join(kept)
+
+
 def control(saves, stop, stop_when=None, data="waves.txt"):
     lines = [".control", "save " + " ".join(saves)]
     if stop_when:
@@ -126,19 +173,28 @@ def control(saves, stop, stop_when=None, data="waves.txt"):
     return lines + [f"tran 0.5n {stop:.6g} 0 10n", "set wr_singlescale", "set wr_vecnames", f"wrdata {data} " + " ".join(saves), ".endc", ".end"]
 
 
-def deck(schedule, where, stop, saves, options="", stop_when=None):
-    """The whole circuit between a 50 ohm source and load, its supplies ramped through 0.5 ohm."""
+def netlist(schedule, where, stop, top="shimstep", options="", steady=False):
+    """The circuit between a 50 ohm source and load, its supplies ramped through 0.5 ohm, or held for an
+    operating point. The whole top, or its calibration path (top shimstep_cal), which is the same netlist
+    in the same order whatever the analysis, so that a mismatch sample draws the same devices."""
     # Direct Newton on the wells and shifters stops on singular matrices, so the operating point
     # starts from gmin stepping.
-    lines = [prelude("shimstep whole-circuit run"),
-             project_files(where, "cir/core.sp", "cir/rf_line.sp", "cir/ctrl.sp", "cir/shimstep.sp"),
-             ".options noopiter", options, "", *supplies(schedule), "", *clock_and_word(schedule, stop), "",
-             "* RF PORTS",
-             f"venvelope envelope 0 {_pwl(envelope_points(schedule))}",
-             f"brf rf_source 0 v = {schedule.burst_volts} * v(envelope) * sin(2 * pi * {TONE:g} * time)",
-             f"rsource rf_source rf1 {SOURCE_OHMS}", f"rload rf2 0 {SOURCE_OHMS}", "",
-             "* DEVICE",
-             "xdut rf1 rf2 vddl vddh 0 clk att5 att4 att3 att2 att1 att0 ready code2 code1 code0 shimstep",
-             "cready ready 0 5f", "ccode2 code2 0 5f", "ccode1 code1 0 5f", "ccode0 code0 0 5f", "",
-             *control(saves, stop, stop_when)]
-    return "\n".join(lines)
+    if top == "shimstep":
+        cells = project_files(where, "cir/rf_line.sp", "cir/ctrl.sp", "cir/shimstep.sp")
+    elif top == "shimstep_cal":
+        cells = project_files(where, "cir/ctrl.sp") + "\n" + calibration_path()
+    else:
+        raise ValueError(f"no top {top}")
+    return [prelude(f"{top} run"), cells,
+            ".options noopiter", options, "", *supplies(schedule, steady), "", *clock_and_word(schedule, stop), "",
+            "* RF PORTS",
+            f"venvelope envelope 0 {_pwl(envelope_points(schedule))}",
+            f"brf rf_source 0 v = {schedule.burst_volts} * v(envelope) * sin(2 * pi * {TONE:g} * time)",
+            f"rsource rf_source rf1 {SOURCE_OHMS}", f"rload rf2 0 {SOURCE_OHMS}", "",
+            "* DEVICE",
+            f"xdut rf1 rf2 vddl vddh 0 clk att5 att4 att3 att2 att1 att0 ready code2 code1 code0 {top}",
+            "cready ready 0 5f", "ccode2 code2 0 5f", "ccode1 code1 0 5f", "ccode0 code0 0 5f", ""]
+
+
+def deck(schedule, where, stop, saves, options="", stop_when=None, top="shimstep"):
+    return "\n".join(netlist(schedule, where, stop, top, options) + control(saves, stop, stop_when))

@@ -7,12 +7,14 @@ import numpy as np
 from shimstep.spice import SimulationError, folder, read_named
 from shimstep.waveform import MeasurementError
 
+# The drawn core labels each switch gate behind its rhigh, and the extraction names the net after the
+# schematic's instance and node (x16.gt_in becomes x16_gt_in).
 CORE = "xline.xcore."
-GATES = {f"thru{bit}": [f"{CORE}x{bit}.gt_in", f"{CORE}x{bit}.gt_out"] for bit in (16, 8, 4, 2)}
-GATES |= {f"pad{bit}": [f"{CORE}x{bit}.gp_sh", f"{CORE}x{bit}.gp_in", f"{CORE}x{bit}.gp_out"] for bit in (16, 8, 4, 2)}
-GATES |= {"shunt1": [f"{CORE}x1.g_int"], "shunt05": [f"{CORE}x05.g_int"]}
-GATES |= {f"comp{leg}": [f"{CORE}xcomp.g{leg}", f"{CORE}xreplica.g{leg}"] for leg in range(3)}
-GATES |= {"comp3": [f"{CORE}xcomp.g3"], "replica_off": ["g_replica_off"], "strobe": ["g_strobe"]}
+GATES = {f"thru{bit}": [f"{CORE}x{bit}_gt_in", f"{CORE}x{bit}_gt_out"] for bit in (16, 8, 4, 2)}
+GATES |= {f"pad{bit}": [f"{CORE}x{bit}_gp_sh", f"{CORE}x{bit}_gp_in", f"{CORE}x{bit}_gp_out"] for bit in (16, 8, 4, 2)}
+GATES |= {"shunt1": [f"{CORE}x1_g_int"], "shunt05": [f"{CORE}x05_g_int"]}
+GATES |= {f"comp{leg}": [f"{CORE}xcomp_g{leg}", f"{CORE}xreplica_g{leg}"] for leg in range(3)}
+GATES |= {"comp3": [f"{CORE}xcomp_g3"], "replica_off": ["g_replica_off"], "strobe": ["g_strobe"]}
 DEADLINE = 50e-9  # the specification's settling limit
 BAND = 0.1
 

@@ -75,7 +75,7 @@ def line_deck(vdd, vddh, runs, table):
     if "inductor2.lib" not in header:
         parts.append(include("cir/inductor2.lib"))
     parts += [
-        include("cir/core.sp", "cir/rf_line.sp"),
+        include("cir/rf_line.sp"),
         "vsupply_l vddl vss dc {vdd}",
         "vsupply_h vddh vss dc {vddh}",
         "vground vss 0 dc 0",
@@ -150,6 +150,10 @@ def main():
 
     print(f"pick = {pick}")
     print(f"best_code = {best}")
+    print(f"best_code_rms_db = {scores[best]:.4f}")
+    print(f"best_code_all_states_rms_db = {rf_metrics.rms_amplitude_error_db(codes[best][1]):.4f}")
+    for code in range(rf_metrics.CODES):
+        print(f"code{code}_rms_db = {scores[code]:.4f}")
     print(f"rms_amplitude_error_db = {amplitude:.4f}")
     print(f"rms_phase_error_deg = {phase:.4f}")
     print(f"return_loss_db = {return_loss:.4f}")

@@ -12,7 +12,8 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 ERRORS = re.compile(r"(?im)^(error\b.*|.*timestep too small.*|.*singular matrix.*|.*no such vector.*|"
-                    r".*could not find a valid modelname.*|.*unknown subckt.*|.*simulation\(s\) aborted.*)$")
+                    r".*could not find a valid modelname.*|.*unknown subckt.*|.*simulation\(s\) aborted.*|"
+                    r".*unable to open input file.*|.*mismatched xspice/co-simulator input counts.*)$")
 
 
 class SimulationError(RuntimeError):

@@ -4,58 +4,107 @@ import pytest
 from shimstep import offset
 from shimstep.waveform import MeasurementError
 
-PERIOD = 100e-9
+PERIOD = 200e-9
+STEP = 0.2e-3
+SHIFTER = 2e-9  # the shifted strobe follows the strobe on VDDL by this much
 
 
-def ramp_run(true_offset, start=-6e-3, stop=6e-3, periods=64, noise_flips=()):
-    """Clock, ramped inputs and an ideal comparator with the given offset."""
-    time = np.arange(0, (periods + 2) * PERIOD, 0.5e-9)
+def staircase_run(threshold, gain=1.0, hold_error=0.0, start=-4.8e-3, periods=49, descending=False,
+                  strays=(), settle=20e-9):
+    """Strobes, a differential staircase and an ideal comparator with the given hold and threshold.
+
+    The comparator decides on the held difference gain * input + hold_error against threshold. Both
+    of its outputs read high for the first 10 ns of each evaluation, the decision appears settle
+    after the shifted strobe rises, and the output is cleared once the shifted strobe falls."""
+    time = np.arange(0, periods * PERIOD + 5e-9, 0.5e-9)
     phase = np.mod(time, PERIOD)
-    clock = np.where((phase >= 0.5 * PERIOD) & (time >= PERIOD), 3.3, 0.0)
-    difference = np.interp(time, [PERIOD, (periods + 1) * PERIOD], [start, stop])
-    held = difference.copy()
-    for index in range(1, len(time)):  # the comparator sees the difference at each rising edge
-        held[index] = difference[index] if clock[index] > clock[index - 1] else held[index - 1]
-    out = np.where((clock > 0) & (held > true_offset), 1.2, 0.0)
-    for cycle in noise_flips:
-        window = (time >= cycle * PERIOD + 0.5 * PERIOD) & (time < (cycle + 1) * PERIOD)
-        out[window] = 1.2 - out[window]
-    vectors = {"clk": clock, "inp": 0.6 + difference / 2, "inn": 0.6 - difference / 2, "out": out,
+    period = np.floor(time / PERIOD).astype(int)
+    strobe = np.where(phase >= 0.5 * PERIOD, 1.2, 0.0)
+    g_strobe = np.where((phase >= 0.5 * PERIOD + SHIFTER) | (phase < SHIFTER) & (period > 0), 3.3, 0.0)
+    evaluation = np.where(phase < SHIFTER, period - 1, period)  # the evaluation that the shifted strobe belongs to
+    stepped = np.where(phase >= 50e-9, period, period - 1).clip(0, periods - 1)
+    levels = start + STEP * np.arange(periods)
+    difference = (levels[::-1] if descending else levels)[stepped]
+    held = gain * difference + hold_error
+    decided = gain * (levels[::-1] if descending else levels) + hold_error > threshold
+    for stray in strays:
+        decided[stray] = not decided[stray]
+    since = np.where(phase >= 0.5 * PERIOD + SHIFTER, phase - 0.5 * PERIOD - SHIFTER, phase + 0.5 * PERIOD - SHIFTER)
+    high = g_strobe > 0
+    out = np.where(high & (since < 10e-9), 1.2, 0.0)
+    late = high & (since >= settle) & decided[evaluation.clip(0, periods - 1)]
+    out = np.where(late, 1.2, out)
+    vectors = {"strobe": strobe, "g_strobe": g_strobe, "inp": 0.6 + difference / 2, "inn": 0.6 - difference / 2,
+               "gp": 0.6 + held / 2, "gn": 0.6 - held / 2, "cmp": out,
                "vddl": np.full_like(time, 1.2), "vddh": np.full_like(time, 3.3)}
     return time, vectors
 
 
-@pytest.mark.parametrize("true_offset", [1.0e-3, -2.3e-3])
-def test_offset_found_for_either_ramp_direction(true_offset):
-    for start, stop in ((-6e-3, 6e-3), (6e-3, -6e-3)):
-        difference, decided = offset.decisions(*ramp_run(true_offset, start, stop))
+@pytest.mark.parametrize("threshold, gain, hold_error, expected", [
+    (1.0e-3, 0.7, -0.6e-3, 1.6e-3 / 0.7),
+    (-1.3e-3, 1.0, 0.4e-3, -1.7e-3),
+])
+def test_known_offset_and_hold(threshold, gain, hold_error, expected):
+    for descending in (False, True):
+        difference, held, decided = offset.decisions(*staircase_run(threshold, gain, hold_error, descending=descending))
+        assert len(decided) == 49
         found, contradicted = offset.offset(difference, decided)
-        assert found == pytest.approx(true_offset, abs=0.15e-3)
+        assert found == pytest.approx(expected, abs=0.1e-3)
         assert contradicted == 0
+        held_found, _ = offset.offset(held, decided)
+        assert held_found == pytest.approx(threshold, abs=0.1e-3)
+        measured_gain, measured_error = offset.hold(difference, held)
+        assert measured_gain == pytest.approx(gain, abs=0.005)
+        assert measured_error == pytest.approx(hold_error, abs=0.02e-3)
 
 
-def test_wrong_decisions_beyond_3mv_are_counted():
-    difference, decided = offset.decisions(*ramp_run(-3.5e-3))
-    assert offset.wrong_beyond(difference, decided) > 0
-    difference, decided = offset.decisions(*ramp_run(0.5e-3))
-    assert offset.wrong_beyond(difference, decided) == 0
+def test_decision_is_read_at_the_end_of_the_evaluation():
+    # the outputs are high for the first 10 ns of every evaluation and decide only 5 ns before its end
+    difference, _, decided = offset.decisions(*staircase_run(0.5e-3, settle=95e-9))
+    assert decided.any() and not decided.all()
+    assert offset.offset(difference, decided)[0] == pytest.approx(0.5e-3, abs=0.1e-3)
 
 
-def test_one_stray_decision_does_not_move_the_threshold():
-    difference, decided = offset.decisions(*ramp_run(0.8e-3, noise_flips=(10,)))
+def test_swapped_hold_nodes_give_a_negative_gain():
+    time, vectors = staircase_run(0.0, gain=0.9)
+    vectors["gp"], vectors["gn"] = vectors["gn"], vectors["gp"]
+    difference, held, _ = offset.decisions(time, vectors)
+    assert offset.hold(difference, held)[0] == pytest.approx(-0.9, abs=0.005)
+
+
+@pytest.mark.parametrize("stray", [10, 40])
+def test_one_stray_decision_on_either_side_does_not_move_the_threshold(stray):
+    difference, _, decided = offset.decisions(*staircase_run(0.75e-3, strays=(stray,)))
     found, contradicted = offset.offset(difference, decided)
-    assert found == pytest.approx(0.8e-3, abs=0.15e-3)
+    assert found == pytest.approx(0.7e-3, abs=0.05e-3)
     assert contradicted == 1
 
 
-def test_ramp_that_never_crosses_fails():
+def test_wrong_decisions_beyond_3mv_are_counted():
+    # levels from -4.9 to +4.7 mV, so that none lies on the 3 mV limit
+    difference, _, decided = offset.decisions(*staircase_run(-3.6e-3, start=-4.9e-3))
+    assert offset.wrong_beyond(difference, decided) == 3
+    difference, _, decided = offset.decisions(*staircase_run(3.6e-3, start=-4.9e-3))
+    assert offset.wrong_beyond(difference, decided) == 3
+    difference, _, decided = offset.decisions(*staircase_run(0.5e-3, start=-4.9e-3))
+    assert offset.wrong_beyond(difference, decided) == 0
+
+
+def test_staircase_that_never_crosses_fails():
     with pytest.raises(MeasurementError):
-        offset.offset(*offset.decisions(*ramp_run(8e-3)))
+        difference, _, decided = offset.decisions(*staircase_run(6e-3))
+        offset.offset(difference, decided)
 
 
-def test_missing_vector_fails():
-    time, vectors = ramp_run(0.0)
-    del vectors["out"]
+@pytest.mark.parametrize("spoil", ["missing", "nan", "short"])
+def test_missing_or_broken_vector_fails(spoil):
+    time, vectors = staircase_run(0.0)
+    if spoil == "missing":
+        del vectors["gn"]
+    elif spoil == "nan":
+        vectors["cmp"][100] = np.nan
+    else:
+        vectors["inp"] = vectors["inp"][:-1]
     with pytest.raises(MeasurementError):
         offset.decisions(time, vectors)
 
@@ -63,6 +112,22 @@ def test_missing_vector_fails():
 def test_main_fails_on_missing_or_garbled_file(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert offset.main() == 1
-    (tmp_path / "cmpoffset.txt").write_text("0 0 0.6 0.6 0 1.2\n")
+    (tmp_path / "cmpoffset.txt").write_text("0 0 0 0.6 0.6 0.6 0.6 0 1.2 3.3\n")
+    assert offset.main() == 1
+    (tmp_path / "cmpoffset.txt").write_text("0 0 0 0.6 0.6 0.6 0.6 0 1.2 fail\n")
     assert offset.main() == 1
     assert "offset_mv" not in capsys.readouterr().out
+
+
+def test_main_prints_every_figure(tmp_path, monkeypatch, capsys):
+    time, vectors = staircase_run(0.3e-3, gain=0.95, hold_error=-0.1e-3)
+    table = np.column_stack([time] + [vectors[name] for name in offset.COLUMNS])
+    np.savetxt(tmp_path / "cmpoffset.txt", table)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert offset.main() == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["offset_mv"]) == pytest.approx(0.4 / 0.95, abs=0.1)
+    assert float(printed["hold_gain"]) == pytest.approx(0.95, abs=0.005)
+    assert float(printed["hold_error_mv"]) == pytest.approx(-0.1, abs=0.02)
+    assert set(printed) == {"offset_mv", "held_offset_mv", "hold_gain", "hold_error_mv", "decision_errors",
+                            "contradicted_decisions"}

@@ -29,5 +29,25 @@ def test_replica_deck_steps_every_code(monkeypatch):
     assert deck.count("\nop\n") == 8
     for code in range(8):
         assert f'echo "rep_tap_{code} = $&v(rep_tap)"' in deck
-    assert 'echo "ref_tap = $&v(ref_tap)"' in deck
+        assert f'echo "ref_tap_{code} = $&v(ref_tap)"' in deck
     assert "replica_off" in deck
+
+
+def test_reference_taps_for_each_code():
+    # the reference sags at high codes, so code 3 is kept against its own reference only
+    refs = [0.5825] * 3 + [0.5785] * 5
+    assert pick.pick_from_taps(TAPS, refs) == 3
+    assert pick.pick_from_taps(TAPS, 0.5825) == 2
+    with pytest.raises(ValueError):
+        pick.pick_from_taps(TAPS, refs[:7])
+
+
+@pytest.mark.parametrize("reference, expected", [(0.5825, 2.5), (0.5755, 3.5), (0.5979, 0.3), (0.6035, -0.5), (0.5475, 7.5)])
+def test_crossing_code(reference, expected):
+    assert pick.crossing_code(TAPS, reference) == pytest.approx(expected, abs=1e-6)
+
+
+def test_crossing_is_half_a_code_above_the_pick_midway():
+    for code in range(7):
+        reference = 0.5 * (TAPS[code] + TAPS[code + 1])
+        assert pick.crossing_code(TAPS, reference) == pytest.approx(pick.pick_from_taps(TAPS, reference) + 0.5)
