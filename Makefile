@@ -13,7 +13,7 @@ build/rtl/shimstep_ctrl.vvp: $(RTL) rtl/shimstep_ctrl_cosim.sv
 	$(IVERILOG) $(IVFLAGS) -s shimstep_ctrl_cosim -o $@ $^
 
 # whole circuit at the typical corner
-chip: all
+chip: all layout
 	mkdir -p build/signoff
 	signoff sim signoff/shimstep.toml chip --corner tt --out build/signoff/chip > build/signoff/chip.txt
 	grep -E '^(passed|FAILED):' build/signoff/chip/spec/chip/tt/command.log
@@ -21,13 +21,13 @@ chip: all
 
 # each block's shortest bench at the crossings that CI does not run, recorded in doc/crossings.rst
 CROSSINGS := ss_cold_3v0,ff_hot_low,ss_bcs,ff_wcs
-crossings: all
+crossings: all layout
 	signoff sim benches/crossings.toml sparam cal levelshift cmpoffset por --corner $(CROSSINGS) --samples 0 -j 4 \
 		--out build/signoff/crossings
 	signoff sim benches/crossings.toml sparam --corner tt_bcs,tt_wcs --samples 0 -j 2 --out build/signoff/sheet
 
 # datasheet plot from sparam at tt, where the pick is code 3
-plots: all
+plots: all layout
 	signoff sim signoff/shimstep.toml sparam --corner tt --samples 0 --out build/signoff/plots
 	python3 -m shimstep.plots build/signoff/plots/spec/sparam/tt/sparam_states.csv 3 doc/state_error_tt.png \
 		"Attenuation error of the 64 states at code 3, tt, schematic (sparam)"

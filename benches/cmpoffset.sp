@@ -40,11 +40,11 @@ xcmp inp inn g_strobe cmp vddl vddh 0 comparator
 cw_cmp cmp 0 15f
 xbuf_cmp cmp_buffered cmp vddl 0 sg13g2_buf_1
 
-.save v(strobe) v(g_strobe) v(inp) v(inn) v(xcmp.gp) v(xcmp.gn) v(cmp) v(vddl) v(vddh)
+.save v(strobe) v(g_strobe) v(inp) v(inn) v(xcmp.gp) v(xcmp.gn) v(xcmp.outa) v(xcmp.outb) v(cmp) v(vddl) v(vddh)
 .tran 0.5n 9.81u
 .control
 run
 set wr_singlescale
-wrdata cmpoffset.txt v(strobe) v(g_strobe) v(inp) v(inn) v(xcmp.gp) v(xcmp.gn) v(cmp) v(vddl) v(vddh)
+wrdata cmpoffset.txt v(strobe) v(g_strobe) v(inp) v(inn) v(xcmp.gp) v(xcmp.gn) v(xcmp.outa) v(xcmp.outb) v(cmp) v(vddl) v(vddh)
 .endc
 .end

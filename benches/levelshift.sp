@@ -1,7 +1,7 @@
 level shifters into their switch gates
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include $ROOT/cir/rf_line.sp
-.options method=gear
+.options method=gear klu
 
 * SUPPLIES
 vh vddh_src 0 {vddh}

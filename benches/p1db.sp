@@ -1,7 +1,6 @@
 reference state input compression at 5.8 GHz
-.include $ROOT/cir/core.sp
 .include $ROOT/cir/rf_line.sp
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 klu
 
 * SUPPLIES
 vsupply_l vddl vss dc {vdd}
@@ -36,43 +35,64 @@ cload_rep rep_tap vss 20f ; comparator input and wire estimate
 cload_ref ref_tap vss 20f ; comparator input and wire estimate
 
 * SOURCE AND LOAD
-* The source EMF is stepped so that the available power runs from 0 to 24 dBm.
-vsource source vss dc 0 sin(0 0.632 5.8g)
+vsource source vss dc 0 sin(0 0.02 5.8g)
 rsource source rf1 50
 rload rf2 vss 50
 
+* The gate, body and ring networks behind their rhigh resistors settle within 20 ns of the tone's start:
+* read from 20 and from 30 ns, the gain at 14 and 16 dBm moved by -0.004 and -0.009 dB. So each power
+* runs 21.8 ns and the gain is read on the fundamental over the ten cycles from 20 ns, and the gain over
+* the ten cycles from 10 ns is printed beside it. The output is resampled at an 80th of a cycle so that the
+* window holds whole cycles, and the step is held to that too, since a step twice as long moved the
+* small-signal gain by 0.05 dB.
 .control
 set noaskquit
-let powers = vector(13)*2
-let gains = vector(13)
-let index = 0
-while index < 13
-  let dbm = powers[index]
-  let amplitude = sqrt(8*50*1e-3*10^(dbm/10))
-  alter @vsource[sin] = [ 0 $&amplitude 5.8g ]
-  tran 2p 3.1n 2.41n
-  meas tran top max v(rf2) from=2.41n to=3.1n
-  meas tran bottom min v(rf2) from=2.41n to=3.1n
-  let gains[index] = 20*log10((top - bottom)/amplitude)
-  let index = index + 1
-end
-let compression = gains[0] - gains
-print powers gains compression
+let cycle = 1/5.8e9
+let step = cycle/80
+
+* SMALL-SIGNAL GAIN
+* At 0 dBm nothing rectifies, and the gain read at 10 ns is the settled one within 0.001 dB.
+let amplitude = sqrt(8*50*1e-3*10^(0/10))
+alter @vsource[sin] = [ 0 $&amplitude 5.8g ]
+tran $&step 11.8n 10n
+linearize v(rf2)
+let inside = (time ge 10n) and (time lt 10n + 10*cycle)
+let in_phase = 2*mean(inside*v(rf2)*cos(2*pi*5.8e9*time))/mean(inside)
+let quadrature = 2*mean(inside*v(rf2)*sin(2*pi*5.8e9*time))/mean(inside)
+let reference = 20*log10(sqrt(in_phase^2 + quadrature^2)/amplitude)
+set reference = "$&reference"
+echo "small_signal_gain_db = $&reference"
+
+* COMPRESSION
+* Available power in 2 dB steps from 16 dBm until the gain has dropped by 1 dB.
+set previous_dbm = 0
+set previous_compression = 0
 let p1db = 99
-let index = 1
-while index < 13
-  if compression[index] >= 1
-    let below = compression[index - 1]
-    let above = compression[index]
-    let p1db = powers[index - 1] + 2*(1 - below)/(above - below)
+foreach dbm 16 18 20 22 24
+  let amplitude = sqrt(8*50*1e-3*10^($dbm/10))
+  alter @vsource[sin] = [ 0 $&amplitude 5.8g ]
+  tran $&step 21.8n 10n
+  linearize v(rf2)
+  let wave = v(rf2)
+  let phase = 2*pi*5.8e9*time
+  let early = (time ge 10n) and (time lt 10n + 10*cycle)
+  let late = (time ge 20n) and (time lt 20n + 10*cycle)
+  let early_gain = 20*log10(sqrt((2*mean(early*wave*cos(phase))/mean(early))^2 + (2*mean(early*wave*sin(phase))/mean(early))^2)/amplitude)
+  let late_gain = 20*log10(sqrt((2*mean(late*wave*cos(phase))/mean(late))^2 + (2*mean(late*wave*sin(phase))/mean(late))^2)/amplitude)
+  let compression = $reference - late_gain
+  let drift = late_gain - early_gain
+  echo "at $dbm dBm: compression $&compression dB, gain moved $&drift dB from 10 to 20 ns"
+  if compression >= 1
+    let p1db = $previous_dbm + ($dbm - $previous_dbm)*(1 - $previous_compression)/(compression - $previous_compression)
     break
   end
-  let index = index + 1
+  set previous_dbm = $dbm
+  set previous_compression = "$&compression"
 end
 if p1db < 99
   echo "input_p1db_dbm = $&p1db"
 else
-  echo "no 1 dB compression below 24 dBm"
+  echo "no 1 dB compression up to 24 dBm"
 end
 .endc
 .end

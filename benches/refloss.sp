@@ -2,7 +2,7 @@ reference-state loss of the line around the drawn core
 .include $ROOT/cir/rf_line.sp
 .include $ROOT/cir/level_shifter.sp
 .include $ROOT/cir/vddl_detect.sp
-.options method=gear reltol=1e-4 noopiter
+.options method=gear reltol=1e-4 noopiter klu
 
 * SUPPLIES
 vsupply_l vddl vss dc {vdd}

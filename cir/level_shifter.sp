@@ -15,8 +15,12 @@ xmp_cc1 xb x p1 vddh sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68
 xmp_cc2 x xb p2 vddh sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; as xmp_cc1
 
 * SAFE-STATE FORCING
+* force_hi reaches its NMOS through an RC, so that a line forced high (a through path) rises 20 to 65 ns
+* after the lines forced low (the pads) have started to fall, and no T bit has both paths on.
 xmn_flo x force_lo vss vss sg13_hv_nmos w=1u l=0.6u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; full VDDH gate, 20x the limiter
-xmn_fhi xb force_hi vss vss sg13_hv_nmos w=1u l=0.6u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; as xmn_flo
+xr_late force_hi late vss rhigh w=0.5u l=15u b=9 ; 500 kohm with xc_late
+xc_late late vss cap_cmim w=13u l=13u ; 0.25 pF
+xmn_fhi xb late vss vss sg13_hv_nmos w=1u l=0.6u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; as xmn_flo
 
 * DRIVER
 xmn_pre xd x vss vss sg13_hv_nmos w=1u l=0.6u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; small load on the latch node
@@ -28,5 +32,6 @@ xmp_out out xd vddh vddh sg13_hv_pmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd
 * The gate line from out to the core is estimated where the drivers are placed.
 cw_x x vss 2f ; wire estimate
 cw_xb xb vss 2f ; wire estimate
+cw_late late vss 2f ; wire estimate
 
 .ends level_shifter

@@ -16,11 +16,15 @@ The sections sit in one row in the order of the line, from left to right: 16, 0.
 box at y = 0, so all wells line up.
 
 - A T bit places its five switches side by side in the order pad_in, thru_in, thru_shunt, thru_out, pad_out.
-  The in and out buses run under the row, where the inductors land, and mid and the pad taps run over it. The
-  T-pad is stacked over the row: the first series arm, the pad_c strap, then the shunt arm and the second series
-  arm, whose far end comes back down to pad_out.
+  The in and out buses run under the row, where the inductors land, and mid and the pad taps run over it.
+- In the 16, 4 and 8 dB bits each series arm of the T-pad sits over its own pad switch, so pad_a and pad_b drop
+  straight onto their switches. A TopMetal1 strap joins the far heads of both arms at pad_c, and the shunt arm
+  sits over the first arm. The long run is on pad_c, where the T's impedance is lowest, most of all in the 16 dB
+  pad, so its capacitance costs less phase than it did on pad_b.
+- The 2 dB bit's series arms are 150 um wide and do not fit side by side. Its T-pad is stacked: the first series
+  arm, the pad_c band, then the shunt arm and the second series arm, whose far end comes down to pad_out.
 - The phase MIMs sit under the row. Their bottom plates reach the vss track and a TopMetal1 strap takes each top
-  plate up to its node.
+  plate up to its node. The 2 dB bit's MIM is 17.9 um wide and 10 um high so that it stays clear of the in bus.
 - Beside each switch, a channel holds its ring, body and gate rhigh. The far ends of these resistors drop on
   Metal2 to horizontal Metal3 tracks under the row: vss, vddh, then the gate lines.
 - The drain and source strips of a switch are joined on Metal2 over the half of the finger nearest their bus
@@ -59,14 +63,44 @@ Ports
      - Metal2
      - the replica's tap tracks, under and over the array
 
+Gate nodes
+----------
+
+Each switch gate node behind its gate rhigh carries a Metal1 text, which the extracted netlist keeps as the net's
+name, so that benches can probe the gates of the drawn core:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Net
+     - Gate of
+   * - x16_gt_in, x16_gt_out (likewise x8\_, x4\_, x2\_)
+     - the through path's series switches
+   * - x16_gp_sh (likewise x8\_, x4\_, x2\_)
+     - the through path's shunt switch
+   * - x16_gp_in, x16_gp_out (likewise x8\_, x4\_, x2\_)
+     - the pad path's switches
+   * - x1_g_int, x05_g_int
+     - the 1 and 0.5 dB leg switches
+   * - xcomp_g0 to xcomp_g3
+     - the comp leg switches
+   * - xreplica_g0 to xreplica_g2
+     - the replica's comp copy switches
+
+These are the schematic's nets with the hierarchy joined by an underscore (``x16.gt_in`` is ``x16_gt_in``).
+The levelshift bench probes all of them on the extracted core, and at tt (``signoff sim signoff/shimstep.toml
+levelshift --corner tt --samples 0``) it gave 0 failures and 33.2 ns of settling.
+
 Isolated wells in the extracted netlist
 ---------------------------------------
 
 Magic extracts no isolbox, so ``layout/extract.py`` builds the netlist that the benches simulate, and CI builds
 it from the GDS:
 
-- It flattens the GDS, puts every port text on its pin purpose and labels the body tap and the ring of each
-  well, which it finds by its nBuLay.
+- It flattens the GDS, puts every text that names a port of the schematic on its pin purpose and labels the body
+  tap and the ring of each well, which it finds by its nBuLay. Other texts, such as the gate nodes above, stay
+  plain labels and name inner nets.
 - Magic extracts the devices and the wiring capacitance (no resistance) of that copy.
 - Magic gives each resistor body a node of its own, with capacitance and no DC path. The kit's rppd and rhigh
   models already hold the body's capacitance to the substrate, so that part is dropped, and half of the rest goes
@@ -93,7 +127,7 @@ Checks
      - 0 errors
    * - extracted netlist against the schematic
      - ``pex`` of ``signoff run signoff/core.toml``
-     - match, 2,848 fF of wiring
+     - match, 2,835 fF of wiring
    * - LVS
      - ``lvs`` of ``signoff run signoff/core.toml``
      - not run, see below
@@ -111,63 +145,107 @@ every isolbox ring, and the drc check fails on it (LU.d). A mismatch of the extr
 pex check rather than a failure, so a slip that only LVS would see cannot serve as the planted fault while the
 lvs check cannot run.
 
+Setting on the extracted core
+-----------------------------
+
+The wiring of the drawn core lags every pad path against its through path and lowers the line's impedance at
+the shunt nodes. In the first sparam trial on the extracted core at tt (code 0), the 2, 4 and 8 dB states sat at
+-6.7, -4.3 and -3.1 deg at 5 GHz and -8.1, -5.6 and -4.3 deg at 6 GHz. At 5.5 GHz the 0.5 and 1 dB bits came out
+0.10 and 0.25 dB light, the 2 dB bit 0.32 dB heavy, and the 8 and 16 dB bits 0.43 and 0.41 dB light against the
+planned 0.30 dB, so the best code moved from 3 to 5.
+
+The pad_b strap was shed first (see the floorplan above), and the following were then set on the extracted
+netlist at tt, each in both the schematic and the drawing:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Devices
+     - Set for, at 5.5 GHz and code 0
+     - Now
+   * - xc_mid of the 2, 4 and 8 dB bits, xc_pad_in and xc_pad_out of the 16 dB bit
+     - each pad state 0.6 deg behind its through state, against the shunt bits' lead
+     - 270.7, 131.4 and 44.5 fF, and 16.6 fF each
+   * - xr_shunt of the 2, 4, 8 and 16 dB T-pads
+     - 2 and 4 dB on their steps, 8 and 16 dB 0.30 dB light
+     - l 7.12, 3.59, 3.345 and 2.27 um
+   * - xr_leg of the 0.5 and 1 dB bits
+     - their steps
+     - l 4.415 and 2.86 um (about 340 and 150 ohm with the switch)
+   * - xr_leg0 to xr_leg3 of the comp section
+     - 0.098, 0.211, 0.430 and 0.890 dB, the steps that they gave in the schematic's line
+     - l 11.33, 5.745, 2.685 and 1.785 um
+
+The legs give their steps beside the 8 dB state, and the 0.8 dB leg beside both large bits, where the decoder
+uses it. The schematic alone no longer meets the RF rows, since it has none of this wiring.
+
 Results
 -------
 
-Reference-state loss at 6 GHz of the line with the extracted core (refloss, ``signoff run signoff/core.toml``),
-against the schematic's with its estimated wire loads (sparam of the last CI run):
+The sparam bench with the core as a leaf cell on its extracted netlist (a trial copy of the models
+configuration under ``build/``, ``signoff sim ... sparam``) and the refloss row of ``signoff run
+signoff/core.toml`` gave:
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 20 20 20
+   :widths: 36 12 12 12 12 16
 
-   * - Figure
+   * - Figure, extracted
      - tt
      - ss_hot
      - ff_cold
-   * - reference loss, extracted (dB, 10 max)
-     - 6.63
-     - 8.35
-     - 5.77
-   * - reference loss, schematic (dB)
-     - 6.31
-     - 7.78
-     - 5.44
-
-A trial of the sparam bench at tt with the core as a leaf cell on its extracted netlist (a copy of the models
-configuration under ``build/``) gave:
-
-.. list-table::
-   :header-rows: 1
-   :widths: 40 20 20 20
-
-   * - Figure at tt
-     - extracted
-     - schematic
+     - ss_cold
      - limit
-   * - reference loss at 6 GHz (dB)
-     - 6.63
-     - 6.31
+   * - reference loss at 6 GHz (dB), sparam
+     - 6.78
+     - 8.68
+     - 5.83
+     - 6.22
+     - 10 max
+   * - reference loss at 6 GHz (dB), refloss
+     - 6.78
+     - 8.68
+     - 5.83
+     -
      - 10 max
    * - return loss (dB)
-     - 19.8
-     - 16.2
+     - 19.5
+     - 22.3
+     - 17.9
+     - 17.8
      - 10 min
    * - RMS amplitude error (dB)
-     - 0.390
-     - 0.213
+     - 0.239
+     - 0.223
+     - 0.437
+     - 0.320
      - 0.4 max
    * - RMS phase error (deg)
-     - 10.2
-     - 1.04
+     - 1.59
+     - 3.18
+     - 2.15
+     - 1.60
      - 6 max
-   * - DC pick against the best code at RF (LSB)
-     - 2 (pick 3, best 5)
-     - 0
-     - 1 max
+   * - DC pick, best code at RF
+     - 3, 3
+     - 3, 3
+     - 3, 2
+     - 3, 4
+     - 1 LSB apart
 
-The phase row fails on the extracted core. The wiring adds 9 to 34 fF to ground on pad_a, 37 to 47 fF on
-pad_b, whose strap runs from the top of the pad back over the bit to pad_out, and 14 to 24 fF on each mid node,
-so each pad path lags its through path. At code 3 the 2, 4 and 8 dB states sit at -6.7, -4.3 and -2.4 deg at
-5 GHz and -8.1, -5.6 and -3.6 deg at 6 GHz. The phase MIMs, which were set on the schematic, need setting again
-on the extracted core, and a T-pad drawn with pad_b next to pad_out would shed most of the pad_b strap.
+At tt the 8 and 16 dB bits are now 0.298 and 0.301 dB light at code 0 and 5.5 GHz, and within 0.01 dB of their
+steps at code 3. The amplitude error row takes the worst of the pick and one code either side. At the pick
+alone it is 0.088 dB over the 64 states. Code 4 puts the 0.8 dB leg alone beside both large bits where code 3
+has 0.64 dB, and that gives most of the 0.239 dB.
+
+The best code moves with the rppd sheet, which the replica cannot see (Design failures, "Calibration blind to the
+rppd sheet"). ff_cold holds bcs resistors, and there the amplitude row is missed, with 0.437 dB against 0.509 dB
+on the schematic before this setting. At ff_cold and VDDH 3.0 V the best code is 1 against the pick of 3.
+
+The phase error is largest at ss_hot, where the switches' higher on-resistance lags the through paths more. At
+code 3 the 2 dB state moves from -0.6 and -0.4 deg at tt (5 and 6 GHz) to +1.1 and +1.9 deg, and the 4 dB state
+from -0.5 and -0.7 deg to +0.2 and +0.6 deg, which adds to the shunt bits' lead.
+
+The schematic alone at tt (the same bench with the core on ``cir/core.sp``) gives 6.43 dB of reference loss,
+15.9 dB of return loss, 0.618 dB of RMS amplitude error, 9.84 deg of RMS phase error and a best code of 1.

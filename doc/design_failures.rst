@@ -53,8 +53,8 @@ the pick is 3 everywhere. The first design spanned 3.27 to 4.20 over the same gr
 Calibration blind to the rppd sheet (open)
 ------------------------------------------
 
-With the replica fixed at code 3, sparam (schematic) gives these best codes and RMS amplitude errors, the
-latter the worst of the pick and one code either side:
+With the replica fixed at code 3, sparam on the extracted core gives these best codes and RMS amplitude errors,
+the latter the worst of the pick and one code either side:
 
 .. list-table::
    :header-rows: 1
@@ -64,22 +64,25 @@ latter the worst of the pick and one code either side:
      - RMS error (dB)
    * - tt
      - 3
-     - 0.213
+     - 0.239
    * - ss_hot
-     - 4
-     - 0.294
+     - 3
+     - 0.223
    * - ff_cold
-     - 1
-     - 0.509
+     - 2
+     - 0.437
    * - ss_cold
-     - 5
-     - 0.383
-   * - tt, resistors and capacitors bcs
-     - 1
-     - 0.515
-   * - tt, resistors and capacitors wcs
      - 4
-     - 0.365
+     - 0.320
+   * - ff_cold at VDDH 3.0 V
+     - 1
+     - 0.446
+   * - tt, resistors and capacitors bcs
+     - @BCSCODE@
+     - @BCSRMS@
+   * - tt, resistors and capacitors wcs
+     - @WCSCODE@
+     - @WCSRMS@
 
 The runs are `signoff sim signoff/shimstep.toml sparam --corner tt,ss_hot,ff_cold,ss_cold` and
 `signoff sim benches/crossings.toml sparam --corner tt_bcs,tt_wcs`. The best code does not move with the
@@ -123,57 +126,83 @@ Phase error of the pad states
 -----------------------------
 
 The pad states lagged the through states by 3 to 6 degrees, about 9 degrees RMS. A MIM at the middle node of each
-through path now brings the two paths' phases together.
+through path brings the two paths' phases together. Its value is now set on the extracted core (next note but one).
 
 Pads and comp legs off in the line
 ----------------------------------
 
 Designed at DC, the pads came out 0.3 to 0.7 dB light and the comp legs 10% light in the line, because the through
-loss and the local line impedance differ from 50 ohm at RF. Both are now trimmed in the line.
+loss and the local line impedance differ from 50 ohm at RF. Both are trimmed in the line, now on the extracted
+core.
+
+Phase and steps moved by the drawn wiring
+-----------------------------------------
+
+On the extracted core at tt, sparam gave 10.2 deg of RMS phase error against the 6 deg limit, and a best code of 5
+against a pick of 3. pad_b's strap ran from the top of the T-pad back over the bit to pad_out and carried 37 to
+47 fF, and the wiring on pad_a and mid added more, so every pad state lagged its through state (-6.7, -4.3 and
+-3.1 deg for the 2, 4 and 8 dB states at 5 GHz). The wiring also lowered the line's impedance at the shunt nodes,
+so the 0.5 and 1 dB bits came out 0.10 and 0.25 dB light, and the 8 and 16 dB bits 0.43 and 0.41 dB light
+against the planned 0.30 dB. In the 16, 4 and 8 dB bits each series arm now sits over its own pad switch, with
+pad_c on a TopMetal1 strap. The phase MIMs, the T-pads' shunt arms, the shunt legs and the comp legs were then set
+on the extracted netlist at tt. sparam on the extracted core now gives 1.59 deg and a best code of 3 at tt, and
+3.18 deg at ss_hot. The schematic, which has none of the wiring, now gives 9.84 deg at tt and is no longer a
+model of the line.
 
 Comparator offset from its own load and switches
 ------------------------------------------------
 
-Three causes were found and fixed in turn, each by cmpoffset:
+Three causes of the first comparator's offset were found and fixed in turn, each by cmpoffset:
 
 - One latch output alone carried the output inverter and its load, which gave -4.4 mV of offset through Miller
-  coupling. Both outputs now drive two matched inverter stages.
+  coupling. Both outputs were given matched inverter stages.
 - When the tail opened, the input pair's channel charge pulled its drains about 1.1 V below vss, turning their
-  precharge switches back on, so their mismatch set the offset. Those switches are gone, and the tail takes the
-  clock two inverters later through a weak stage.
-- A 20/0.5 um tail drove the pair at about 1.5 V of overdrive, where the kit's length mismatch dominated. A 4/2 um
-  tail and an 80/1.5 um pair brought the sigma from 1.46 mV to 1.17 mV.
+  precharge switches back on, so their mismatch set the offset.
+- A 20/0.5 um tail drove the pair at about 1.5 V of overdrive, where the kit's length mismatch dominated.
 
 Before the second fix the whole-circuit run at tt loaded code 7 where the DC pick was 4. The comparator decided
-high at every trial, for example with rep_tap 10 mV below ref_tap at code 4. With the fixed comparator cal loads
-code 3 against a DC pick of 3.
+high at every trial, for example with rep_tap 10 mV below ref_tap at code 4.
 
 Comparator kickback through the taps
 ------------------------------------
 
-The taps drive the comparator through about 400 ohm (rep_tap) and 300 ohm (ref_tap). The input pair's gate charge
-moves with the tail and drains during evaluation, about 40 uA from both inputs, and the unequal resistances turned
-it into -3.84 mV of offset (+3.66 mV with the resistances swapped), so decisions at 3 mV were wrong. A weaker tail
-only reduced it, and a 2/4 um tail left the latch unresolved 45 ns into evaluation at ss_hot. Each input is now
-sampled through an hv NMOS onto a 1 pF MIM while the clock is low, so the taps are cut off during the decision.
-cmpoffset, now fed through the chip's 400 and 300 ohm, gives -0.08 mV at tt and +0.33 mV with the sources
-swapped.
+The taps drive the comparator through about 400 ohm (rep_tap) and 300 ohm (ref_tap), and about 500 and 320 ohm
+with the present replica. The input pair's gate charge moves with the tail and drains during evaluation, and the
+unequal resistances turned it into -3.84 mV of offset (+3.66 mV with the resistances swapped). The inputs were
+then sampled through hv NMOS switches onto 1 pF MIMs while the clock was low, so the taps are cut off during the
+decision. The kit applies about 3 nm of length mismatch to every device whatever its area, so the pair and latch
+went to long channels.
 
-The kit applies about 3 nm of length mismatch to every device whatever its area, which cost 0.63 mV of sigma per
-pair device at L 1.5 um. The pair and latch are now L 3 um, and cmpoffset over 30 fixed-seed samples at tt gives a
-sigma of 0.84 mV, the worst sample at 2.13 mV.
+Comparator held difference
+--------------------------
 
-Comparator decision turning over in a long evaluation (open)
--------------------------------------------------------------
+The sampled comparator opened its switches before its tail turned on. The pair's channel then formed from the
+isolated 1 pF hold capacitors, which were about as large as the pair's gate capacitance, and the switches'
+channel charge split unequally behind 400 and 300 ohm. Clocked as the controller clocks it, the held difference
+was 0.68 times the input less 0.6 mV at tt, and the deciding trial kept 0.88 mV of its half LSB. We had written
+this up as a decision turning over during a long evaluation, with a latch that holds its first decision as the
+fix. That was wrong: both latch outputs rise together to about 1 V before they split, so such a latch would read
+1 on every trial and return code 7. The fixes, each found by cmpoffset clocked as the controller clocks it:
 
-cal over 30 fixed-seed samples at tt loaded a code 2 LSB from its DC pick in 7 samples, and one LSB low in the
-nominal run. In the nominal run the held inputs differ by +0.5 mV at trial code 3, and the comparator's output goes
-high about 25 ns into the evaluation and falls back to low about 25 ns later, so the controller reads 0 at the end
-of its compare clock. The offset bench reads its decision after 50 ns of evaluation and never saw this. With the
-inputs held on isolated 1 pF capacitors, the swing of the input pair's drains couples back onto the held gates
-while a small difference is still regenerating. The calibration_code_mismatch row stays open, with 2 LSB as its
-figure, until the comparator holds its first decision (a set-reset latch on its outputs, or a shorter evaluation
-pulse) or the held inputs are made stiff enough.
+- The tail now turns on while the inputs are still sampled, with the pair's drains and the latch outputs
+  clamped, so the pair's channel forms from the taps. The switches open once the kick has settled, and the
+  hold capacitors are 3.8 pF.
+- With a slow opening edge, up to 0.3 mV of held offset remained, and its sign changed when the sources were
+  swapped. The switches now open on a 0.2 ns edge into 1.8 pF input capacitors.
+- With only the outputs clamped, the pair was sampled in triode and the hold gain was 1.00, but the released
+  latch integrated with little gain from the pair, so its own mismatch reached the input 3 to 6 times over. The
+  first samples of a 30-sample run gave offsets of 1.5 to 4.5 mV or beyond the bench's range, and the run was
+  stopped. The drains are clamped too.
+- With the drains clamped, a 2/4 um tail with a boost and 24/3 um pair units gave a sigma of 1.21 mV over 30
+  samples, the worst at -3.70 mV. Pair units of 48/1.5 um and 8/3 um latch NMOS brought it to 0.85 mV.
+- A starved-inverter delay before the switches opened ranged from 22 to 62 ns over the corners, which left the
+  ss_hot decision 86 ns into the evaluation. The delay is now an rhigh and MIM time constant.
+- With two inverter stages on each latch output, the load on out moved the offset by 0.4 mV per 15 fF. Each
+  output now drives four matched stages.
+
+cmpoffset (schematic) now gives a hold gain of 0.95 and a held error of -0.006 mV at tt, and 0.948 to 0.963 and
+within 0.011 mV at ss_hot, ff_cold, ss_cold and ss_cold with VDDH 3.0 V. Over 30 samples at tt the offset sigma
+is 0.85 mV. The gain is short of 1 because the pair leaves saturation as the latch fills.
 
 No reset after a VDDL dip
 -------------------------
@@ -185,8 +214,34 @@ vddl to the trigger output makes it wake in reset. The hold after the dips then 
 
 At ss_cold the 1 us dip still gave -0.40 us, because the PMOS fades into weak inversion near its threshold at
 -40 C and leaves the node too high. The node is now also emptied by an hv NMOS whose gate is det, which sits at
-VDDH while VDDL is absent. por now holds reset for 8.1 us at tt, 9.3 us at ss_hot, 5.5 us at ff_cold and 15.2 us at
-ss_cold, the dips included. The planted fault por_no_discharge takes this NMOS out again.
+VDDH while VDDL is absent. por then held reset for 8.1 us at tt, 9.3 us at ss_hot, 5.5 us at ff_cold and 15.2 us at
+ss_cold, the dips included, in the first landing. The planted fault por_no_discharge takes this NMOS out again.
+
+Reset released early on a 1 ms ramp (open)
+------------------------------------------
+
+With a detector that follows the level from which a shifter switches, a VDDH sense that trips at 2.16 to
+2.73 V, and the 10 us RC delay after both, por holds reset through every 1 and 10 us ramp and every dip at all
+four corners (5.9 to 14.9 us after the later supply reaches 90%). On the 1 ms ramps reset is released 135 to
+280 us before the later supply reaches 90% of its final value (-135.1 us at ss_hot, -279.6 us at ff_cold, by
+`signoff sim signoff/shimstep.toml por --corner NAME`, schematic). Each sense threshold must stay under its
+supply's minimum, 1.08 or 3.0 V, while 90% of a supply that ends at 1.32 or 3.6 V is 1.19 or 3.24 V, and on a
+1 ms ramp the supply takes 140 to 300 us to cover that gap, thirty times the RC delay. No threshold alone can
+hold reset there. This is the first recorded attempt on power_on_reset. The next is a ramp-end detector: the
+node stays low while VDDL and VDDH still rise faster than a set rate, measured against an RC copy of each
+supply with a time constant of some tens of microseconds.
+
+Operating points slowed by the detector's hysteresis
+----------------------------------------------------
+
+The detector that copies a shifter's fight first had 30 mV of hysteresis, from a PMOS that bypassed one of its
+four limiters while det was high. With it in the deck, every operating point of the line took about three
+times as long in gmin stepping (six states of sparam's line deck at tt with bcs resistors: 29.9 s against
+15.8 s without the bypass and 15.7 s with the first detector, all with KLU and under the same load), and the
+400 operating points of sparam at tt and at tt with bcs resistors ran past the bench's 25 minutes. The
+bypass is gone. A glitch of det near its trip can only reset the controller and force the safe state, and the
+reset's Schmitt trigger keeps its own hysteresis. The line's decks now also use the KLU solver, which gave the
+same S-parameters to 1e-11.
 
 Unused controller state left ready high
 ---------------------------------------

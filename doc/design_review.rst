@@ -81,7 +81,8 @@ the project now shows it. A later review of the plan added the last row.
      - The comparator's least headroom is at VDDH 3.0 V, slow and cold, not at ss_cold.
      - minor
      - Run at that crossing outside CI.
-     - crossing runs before the corners are closed (not run yet, on the pending list)
+     - make crossings, which runs each block's shortest bench at slow, cold and VDDH 3.0 V among the other
+       crossings (doc/crossings.rst)
    * - 12
      - With VDDL first and a 10 us VDDH ramp, a 2.0 V VDDH sense gives 0.72 us of hold, under the 0.2 us row if the
        sense comes out below 1.8 V.
@@ -144,7 +145,8 @@ which the design had already left for the reason of finding 16.
        the loss low. LVS would not match the schematic's isolbox instances.
      - serious
      - The layout script must put one isolbox instance back for every drawn well, as for the inductors.
-     - core layout, not built yet (on the pending list)
+     - layout/extract.py adds one isolbox for every drawn well, and the pex check of signoff/core.toml matches
+       that netlist to the schematic, isolboxes included (the lvs check cannot read an isolbox, pending as a tool item)
    * - 19
      - det is 1 Mohm into every force input, so a VDDL dip much shorter than its time constant reaches only the diode
        and the PMOS, which failed at ss and -40 C.
@@ -160,3 +162,185 @@ which the design had already left for the reason of finding 16.
 
 The same review found no fault in leakage at 125 C, the supply orders, latch-up, the ring junction's bias under RF
 swing, switching time, or the replica's DC tracking.
+
+Review of the first landing
+---------------------------
+
+The first landing was read block by block and run at conditions that CI does not run. Each finding below has its
+fix and its test or run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 9 27 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - L1
+     - The 30-sample calibration row compared the transient's code with a DC pick made in a deck that held the
+       replica alone. ngspice draws mismatch device by device in netlist order, so the two were different samples,
+       and two independent draws differ by 2 codes in 7 to 10% of pairs.
+     - serious
+     - The pick deck is the transient's own netlist, with the supplies ramped alike and sources that force the
+       controller's replica and comp lines placed after every device. It steps the eight codes in one transient,
+       because a co-simulation cannot be restarted for a second operating point in one session.
+     - cal prints tap_difference_mv, the largest distance between its transient's taps at the trial codes and the
+       pick deck's taps (0.087 mV at tt), tested in tests/test_cal.py, and cal over 30 samples
+   * - L2
+     - The sampled comparator opened its switches before its tail turned on, so the pair's channel formed from
+       1 pF hold capacitors and the switches' charge split unequally behind 400 and 300 ohm. The held difference
+       was 0.68 times the input less 0.6 mV at tt, and the deciding trial kept 0.88 mV of its half LSB. Both latch
+       outputs rise together before they split, so a latch that held the first decision would return code 7.
+     - serious
+     - The tail turns on while the inputs are sampled, with the drains and outputs clamped, the switches open 19
+       to 39 ns later on a 0.2 ns edge into 1.8 pF input capacitors, and the hold capacitors are 3.8 pF. The
+       decision is read at the end of the evaluation. The replica puts ref_tap midway between codes 3 and 4, so
+       the deciding trials see +4.7 and -4.8 mV at tt.
+     - cmpoffset clocked as the controller clocks it, reading the held difference where the latch starts to
+       regenerate (hold gain 0.95, held error -0.006 mV at tt, offset sigma 0.85 mV over 30 samples), cal
+       printing the input and held difference of each trial, tests/test_offset.py and tests/test_cal.py
+   * - L3
+     - The pick moved with VDDH and the line did not: at ss, -40 C and VDDH 3.0 V the pick was 6 and the best code
+       4, so the calibrated error was worse than the uncalibrated one.
+     - serious
+     - Both replica arms are 2 kohm with equal switches at equal DC levels, the rhigh trim is gone, and an always-on
+       leg loads the reference arm's input as the copy legs load the other. The tap crossing stays between codes
+       3.45 and 3.61 over 81 process, resistor, temperature and VDDH conditions. The line's best code still moves
+       about two codes with 10% of rppd sheet, which no on-chip ratio can see, so rms_amplitude_error is missed at
+       the bcs conditions (doc note "Calibration blind to the rppd sheet").
+     - pick_offset and pick_offset_supply (sparam at every corner and at VDDH 3.0 and 3.6 V),
+       rms_amplitude_error_slow_cold_low_supply, sparam printing the best code's score on the comp states and on
+       all 64 states
+   * - L4
+     - The divider set a pick spread of 0.56 LSB sigma at tt, from 5.7 um2 rppd arms and a 0.66 um rhigh trim.
+     - serious
+     - Every arm resistor is rppd of 19 um length and 10 to 26 um width in two halves, 190 to 500 um2 a half, for
+       a common-centroid layout with dummies.
+     - tap_crossing_spread (cal.crossing_lsb, sigma over 30 samples at tt)
+   * - L5
+     - Reset was released by the RC delay alone once det fell and VDDH passed its sense, so on a ramp slower
+       than about 10 us it released before VDDL was in range, and the VDDH sense tripped at 2.83 V at ss and
+       -40 C, 0.17 V under the 3.0 V minimum. No bench dipped VDDL to a partial level with a word loaded.
+     - serious
+     - det now comes from a small copy of a shifter's own fight (limiter against pull-down), so it holds the
+       node until VDDL is at the level from which the shifters switch, over process, temperature and VDDH. The
+       VDDH sense trips at 2.16 to 2.73 V over the corners. The node is emptied through an NMOS on det in a
+       partial dip. The bench adds 1 ms ramps in both orders and dips to 0.6 and 0.7 V after a word that
+       selects the pad is clocked in. Reset is still released before the later supply reaches 90% on the
+       1 ms ramps (power_on_reset missed by 135 to 280 us over the corners, on the pending list): no
+       threshold under a supply's minimum reaches 90% of a 1.32 V or 3.6 V supply.
+     - por at every corner (power_on_reset, power_on_reset_fast met at 5.9 to 14.9 us, release_margin_v
+       0.09 to 0.16 V over the level from which a shifter switches, missed_resets 0 in the partial dips),
+       tests/test_por_hold.py
+   * - L6
+     - p1db read the output 2.4 to 3.1 ns after the tone started, before the gate and body networks behind
+       their rhigh resistors had settled, so the compression at 16 dBm was read low.
+     - minor
+     - Each power now runs 21.8 ns and the gain is read on the fundamental over ten whole cycles from 20 ns,
+       against the small-signal gain read at 10 ns at 0 dBm. The gain read from 10 ns is printed beside it, so
+       every run shows how far the networks still move.
+     - p1db at tt on the extracted core: input P1dB 17.5 dBm. At 14 and 16 dBm the gain read from 30 ns moved
+       by -0.004 and -0.009 dB from the gain read from 20 ns (runs of 31.8 ns a power). No run was made at the
+       P1dB power itself
+   * - L7
+     - During a VDDL dip both paths of every T bit sat near 1.7 V for about 20 ns, with a 0.9 mA spike from
+       VDDH, as the safe state took over.
+     - minor
+     - force_hi reaches its NMOS in each shifter through a 500 kohm and 0.25 pF time constant, so a through
+       line rises 20 to 65 ns after the pad lines have started to fall.
+     - por prints overlap_ns, the longest time in which both gates of its T bit are above half VDDH (0 at
+       every corner, on the ramps and from each dip on), and the gates at the end of each dip
+   * - L8
+     - A missing co-simulation image let ngspice run on, and the bench failed later on an unrelated crossing.
+     - minor
+     - The benches check for the image and fail at once with its name, and ngspice's 'Unable to open input file'
+       and 'mismatched XSPICE/co-simulator input counts' lines are errors.
+     - tests/test_cal.py (image missing, both log lines)
+
+Review of the replica change
+----------------------------
+
+The replica change was given, with the specification alone, to a reviewer who had no part in it, before it
+was simulated in any bench. The reviewer ran DC operating points of the old and new replica alone over 81
+process, resistor, temperature and VDDH conditions and 60 mismatch samples.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 9 27 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - 21
+     - The new replica picks 3 at nearly every condition (the crossing spans 3.27 to 4.20), while the line's best
+       code is 1 at ff_cold and 5 at ss_cold, so the comp is 0.2 dB heavy in 48 states at ff_cold. The reviewer
+       proposed a tracking element biased like a line switch, fitted to the corners.
+     - serious
+     - Not taken. The best code follows the rppd sheet against the 50 ohm ports, and a line-biased switch in the
+       replica moves with transistor corner and temperature as much as with sheet, the wrong way at ff_cold. The
+       miss stays open on the pending list as the first recorded attempt.
+     - pick_offset, pick_offset_supply, rms_amplitude_error at every corner
+   * - 22
+     - The rppd contacts (3.5 ohm an end at 10 um) were 1.4% of each 1 kohm arm but 3.5% of the 396 ohm lower arm,
+       with a temperature coefficient of -950 ppm/K against +170 ppm/K for the body, worth 0.3 codes of drift.
+     - minor
+     - Every arm resistor has the same 19 um length and takes its value from its width, so the contacts are the
+       same share of every resistor.
+     - the 81-condition sweep of the replica alone, pick_offset_supply
+   * - 23
+     - The comp legs load rep_in, so the first switches sat 50 mV apart at code 3, worth 0.3 codes at ss, 125 C
+       and VDDH 3.0 V.
+     - minor
+     - Both first switches are 200 um, and an always-on 13.3 kohm leg loads ref_in as the copy legs do midway
+       between codes 3 and 4.
+     - the 81-condition sweep of the replica alone
+   * - 24
+     - At tt the crossing was 3.63, not the 3.50 intended.
+     - minor
+     - The lower arm was set again. The crossing is 3.49 at tt.
+     - cal at tt (crossing_lsb)
+
+The reviewer found no fault in the switches' headroom, the power switch's drop, the comparator's input range,
+the copy legs' steps, mismatch (a crossing sigma of 0.09 to 0.15 code against 0.69 for the first replica), or
+start-up and power-down. It also noted that the taps now drive the comparator through about 500 and 320 ohm.
+
+Review of the power-on reset change
+-----------------------------------
+
+The reset change (the detector that copies a shifter's fight, the VDDH sense, the discharge NMOS on det and the
+delayed force_hi) was given, with the specification alone, to a reviewer who had no part in it, before the por
+bench was run on it. The reviewer worked the cases by hand and ran no bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 9 27 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - 25
+     - On a 1 ms ramp with VDDH later, reset is released while VDDH is 2.2 to 2.7 V, so the calibration runs
+       at a VDDH that the line never sees.
+     - minor
+     - None needed. The replica's switches work at equal DC levels, and the tap crossing of the replica alone
+       stays between codes 3.47 and 3.84 from VDDH 2.2 to 2.8 V, so the pick is 3 as at 3.3 V.
+     - a DC sweep of the replica alone at VDDH 2.2 to 2.8 V, run for this review from a script that is not in the repository
+   * - 26
+     - No sense threshold under a supply's minimum can hold reset to 90% of a supply that ends at 1.32 or
+       3.6 V on a 1 ms ramp, so the 1 ms hold must stay reported as missed and not folded into the fast cases.
+     - serious
+     - power_on_reset keeps every case, the 1 ms ramps included, and stays missed on the pending list. The
+       fast ramps and dips are held to the same bar in a row of the project's own, power_on_reset_fast.
+     - por at every corner (hold_us, hold_fast_ramps_and_dips_us)
+   * - 27
+     - The detector's margin over the level at which a shifter stops switching is smallest at ss, -40 C and
+       VDDH 3.0 V, which no CI corner runs.
+     - minor
+     - Run there among the crossings.
+     - por at ss_cold_3v0 (release_margin_v, doc/crossings.rst)

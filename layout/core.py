@@ -320,8 +320,9 @@ class Section:
 def t_bit(x, instance, ports, gates, shunt, series, shunt_arm, gate_lengths, mims):
     """Switched-path T bit: pad_in, thru_in, thru_shunt, thru_out and pad_out in one row.
 
-    The in and out buses lie below the row and carry the ports, mid and the pad taps lie above it,
-    and the T-pad's series arms are stacked above that with the shunt arm beside the second one."""
+    The in and out buses lie below the row and carry the ports, mid and the pad taps lie above it. The
+    T-pad's series arms sit over their own pad switches where both fit, with the shunt arm over the first,
+    and are stacked otherwise. The gate nets are named after the schematic's, behind `instance`."""
     section = Section(x)
     gt, gp, gp_sh = gate_lengths
     pad_in = Switch(x + CHANNEL, 300, 30, "left")

@@ -11,9 +11,10 @@ from .waveform import MeasurementError, crossing, value_at
 
 TOP = "shimstep_cal"
 HELD = ("v(xdut.xcmp.gp)", "v(xdut.xcmp.gn)")
+LATCH = ("v(xdut.xcmp.outa)", "v(xdut.xcmp.outb)")
 TAPS = ("v(xdut.rep_tap)", "v(xdut.ref_tap)")
 COMP = tuple(f"v(xdut.comp{bit})" for bit in range(3))
-NODES = ["v(xdut.rst_n)", "v(ready)", "v(code2)", "v(code1)", "v(code0)", *TAPS, *HELD, "v(xdut.g_strobe)",
+NODES = ["v(xdut.rst_n)", "v(ready)", "v(code2)", "v(code1)", "v(code0)", *TAPS, *HELD, *LATCH, "v(xdut.g_strobe)",
          "v(xdut.cmp)", *COMP]
 READ_BEFORE = 2e-9  # taps and decisions are read this long before the strobe edge that ends the phase
 
@@ -56,7 +57,7 @@ def pick_deck(where, vdd):
 
 
 def same_draw_taps(where, vdd):
-    text, _ = run(pick_deck(where, vdd), where, "pick", minutes=10)
+    text, _ = run(pick_deck(where, vdd), where, "pick", minutes=15)
     found = values(text, [f"{side}_tap_{code}" for code in range(CODES) for side in ("rep", "ref")])
     return [found[f"rep_tap_{code}"] for code in range(CODES)], [found[f"ref_tap_{code}"] for code in range(CODES)]
 
@@ -78,17 +79,23 @@ def strobe_edges(time, strobe, vddh):
 
 
 def trials(time, wave, vdd, vddh):
-    """Each comparison: the trial code on the comp lines and both taps at the end of sampling, and the
-    held difference and the decision at the end of the evaluation."""
+    """Each comparison: the trial code on the comp lines and both taps at the end of sampling, the held
+    difference where the latch starts to regenerate, and the decision at the end of the evaluation."""
     rises, falls = strobe_edges(time, wave["v(xdut.g_strobe)"], vddh)
     if not rises:
         raise MeasurementError("the comparator clock never rises")
+    # Both latch outputs rise together before they split, and the pair's drains later pull the held gates
+    # towards the decision, so the held difference is read where their mean first crosses VDDL/2.
+    common = 0.5 * (wave[LATCH[0]] + wave[LATCH[1]])
     found = []
     for rise, fall in zip(rises, falls):
         sample, decide = rise - READ_BEFORE, fall - READ_BEFORE
         code = sum(int(value_at(time, wave[line], sample) > vdd / 2) << bit for bit, line in enumerate(COMP))
         rep, ref = (value_at(time, wave[name], sample) for name in TAPS)
-        held = value_at(time, wave[HELD[0]], decide) - value_at(time, wave[HELD[1]], decide)
+        regenerate = crossing(time, common, vdd / 2, rising=True, after=rise)
+        if regenerate >= fall:
+            raise MeasurementError("the latch does not start to regenerate within the evaluation")
+        held = value_at(time, wave[HELD[0]], regenerate) - value_at(time, wave[HELD[1]], regenerate)
         found.append({"code": code, "rep": rep, "ref": ref, "held": held,
                       "decision": int(value_at(time, wave["v(xdut.cmp)"], decide) > vdd / 2)})
     return found

@@ -85,7 +85,7 @@ def main():
     pick = dc_pick(where)
     schedule = Schedule()
     # The models report SOA excesses only with SWSOA set. They are counted, one for each device and quantity.
-    text, excesses = run(deck(schedule, where, schedule.stop, NODES, options=".param SWSOA=1"), where, "chip", minutes=40)
+    text, excesses = run(deck(schedule, where, schedule.stop, NODES, options=".param SWSOA=1"), where, "chip", minutes=55)
     time, wave = read_named(where / "waves.txt")
     figures = measure(time, wave, schedule, pick, vdd, vddh)
     figures["soa_warnings"] = len(excesses)

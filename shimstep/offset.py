@@ -7,7 +7,7 @@ import numpy as np
 from shimstep.spice import SimulationError, folder, read_table
 from shimstep.waveform import MeasurementError
 
-COLUMNS = ("strobe", "g_strobe", "inp", "inn", "gp", "gn", "cmp", "vddl", "vddh")
+COLUMNS = ("strobe", "g_strobe", "inp", "inn", "gp", "gn", "outa", "outb", "cmp", "vddl", "vddh")
 CHECKED = 3e-3  # decisions at this difference and beyond must be right
 
 
@@ -23,9 +23,11 @@ def decisions(time, vectors):
     """Input difference, held difference and decision of each evaluation.
 
     An evaluation runs from a rise of the shifted strobe to the next fall of the strobe on VDDL, the
-    clock edge at which the controller reads cmp. The decision and the held difference are read at
-    that edge, when both drains of the input pair have returned to the tail and no longer pull the
-    held gates apart. The input difference is read as the evaluation starts."""
+    clock edge at which the controller reads cmp, and the decision is read at that edge. The held
+    difference is read as the mean of the latch outputs passes half of VDDL on their common rise,
+    where the latch starts to regenerate. Later the pair's drains swing apart and pull the held gates
+    with them, so a reading at the end of the evaluation would follow the decision. The input
+    difference is read as the evaluation starts."""
     time = np.asarray(time, float)
     if time.ndim != 1 or time.size < 2 or np.any(np.diff(time) <= 0):
         raise MeasurementError("the time column is empty or does not run forwards")
@@ -36,18 +38,23 @@ def decisions(time, vectors):
         values[name] = np.asarray(vectors[name], float)
         if values[name].shape != time.shape or not np.all(np.isfinite(values[name])):
             raise MeasurementError(f"{name} has the wrong length or non-finite values")
+    half = 0.5 * np.median(values["vddl"])
     starts = _edges(time, values["g_strobe"], 0.5 * np.median(values["vddh"]), rising=True)
-    reads = _edges(time, values["strobe"], 0.5 * np.median(values["vddl"]), rising=False)
+    reads = _edges(time, values["strobe"], half, rising=False)
+    rises = _edges(time, 0.5 * (values["outa"] + values["outb"]), half, rising=True)
     difference, held, decided = [], [], []
     for start in starts:
         later = reads[reads > start]
         if later.size == 0:
             break
         read = later[0]
-        at = lambda name: np.interp(read, time, values[name])
-        difference.append(np.interp(start, time, values["inp"] - values["inn"]))
-        held.append(at("gp") - at("gn"))
-        decided.append(at("cmp") > 0.5 * at("vddl"))
+        common = rises[(rises > start) & (rises < read)]
+        if common.size == 0:
+            raise MeasurementError(f"the latch outputs do not rise in the evaluation at {start:.4g} s")
+        at = lambda name, when: np.interp(when, time, values[name])
+        difference.append(at("inp", start) - at("inn", start))
+        held.append(at("gp", common[0]) - at("gn", common[0]))
+        decided.append(at("cmp", read) > 0.5 * at("vddl", read))
     if len(decided) < 4:
         raise MeasurementError(f"only {len(decided)} complete evaluations")
     return np.array(difference), np.array(held), np.array(decided)

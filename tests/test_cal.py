@@ -15,6 +15,7 @@ def search_run(codes, held_mv, decisions, rep=0.60, step=0.007, ref=0.5825):
     strobe, cmp = np.zeros_like(time), np.zeros_like(time)
     lines = [np.zeros_like(time) for _ in range(3)]
     rep_tap, held_p = np.full_like(time, rep), np.full_like(time, 0.6)
+    common = np.zeros_like(time)
     for index, code in enumerate(codes):
         start = 2 * PERIOD * index
         sampling = (time >= start) & (time < start + PERIOD)
@@ -24,9 +25,14 @@ def search_run(codes, held_mv, decisions, rep=0.60, step=0.007, ref=0.5825):
         for bit in range(3):
             lines[bit][sampling | evaluating] = VDD * ((code >> bit) & 1)
         rep_tap[sampling | evaluating] = rep - step * code
+        # the held difference is right until the latch has risen halfway, then is pulled to the decision
+        regenerating = (time >= start + PERIOD + 20e-9) & (time < start + 2 * PERIOD)
         held_p[evaluating] = 0.6 + held_mv[index] * 1e-3
+        held_p[regenerating] += 5e-3 if decisions[index] else -5e-3
+        common[evaluating] = np.clip((time[evaluating] - start - PERIOD) / 30e-9, 0, 1) * VDD
     wave = {"v(xdut.g_strobe)": strobe, "v(xdut.cmp)": cmp, "v(xdut.rep_tap)": rep_tap,
-            "v(xdut.ref_tap)": np.full_like(time, ref), "v(xdut.xcmp.gp)": held_p, "v(xdut.xcmp.gn)": np.full_like(time, 0.6)}
+            "v(xdut.ref_tap)": np.full_like(time, ref), "v(xdut.xcmp.gp)": held_p, "v(xdut.xcmp.gn)": np.full_like(time, 0.6),
+            "v(xdut.xcmp.outa)": common, "v(xdut.xcmp.outb)": common}
     wave |= {f"v(xdut.comp{bit})": lines[bit] for bit in range(3)}
     return time, wave
 
@@ -38,6 +44,14 @@ def test_trials_read_code_taps_held_difference_and_decision():
     assert [trial["held"] * 1e3 for trial in found] == pytest.approx([-3.0, 8.5, 0.5], abs=1e-6)
     assert [trial["rep"] for trial in found] == pytest.approx([0.572, 0.586, 0.579])
     assert all(trial["ref"] == pytest.approx(0.5825) for trial in found)
+
+
+def test_trials_fail_when_the_latch_never_regenerates():
+    time, wave = search_run([4], [1.0], [1])
+    wave["v(xdut.xcmp.outa)"][:] = 0
+    wave["v(xdut.xcmp.outb)"][:] = 0
+    with pytest.raises(MeasurementError):
+        cal.trials(time, wave, VDD, VDDH)
 
 
 def test_trials_need_a_strobe_and_every_node():

@@ -14,28 +14,37 @@ def staircase_run(threshold, gain=1.0, hold_error=0.0, start=-4.8e-3, periods=49
     """Strobes, a differential staircase and an ideal comparator with the given hold and threshold.
 
     The comparator decides on the held difference gain * input + hold_error against threshold. Both
-    of its outputs read high for the first 10 ns of each evaluation, the decision appears settle
-    after the shifted strobe rises, and the output is cleared once the shifted strobe falls."""
+    latch outputs rise together to 1 V over the first 20 ns of each evaluation and split settle after
+    the shifted strobe rises, when the held difference moves 1 mV towards the decision. cmp reads high
+    for the first 10 ns of each evaluation, shows the decision from the split on, and is cleared once
+    the shifted strobe falls."""
     time = np.arange(0, periods * PERIOD + 5e-9, 0.5e-9)
     phase = np.mod(time, PERIOD)
     period = np.floor(time / PERIOD).astype(int)
     strobe = np.where(phase >= 0.5 * PERIOD, 1.2, 0.0)
-    g_strobe = np.where((phase >= 0.5 * PERIOD + SHIFTER) | (phase < SHIFTER) & (period > 0), 3.3, 0.0)
-    evaluation = np.where(phase < SHIFTER, period - 1, period)  # the evaluation that the shifted strobe belongs to
+    high = (phase >= 0.5 * PERIOD + SHIFTER) | (phase < SHIFTER) & (period > 0)
+    g_strobe = np.where(high, 3.3, 0.0)
+    evaluation = np.where(phase < SHIFTER, period - 1, period).clip(0, periods - 1)
+    since = np.where(phase >= 0.5 * PERIOD + SHIFTER, phase - 0.5 * PERIOD - SHIFTER, phase + 0.5 * PERIOD - SHIFTER)
     stepped = np.where(phase >= 50e-9, period, period - 1).clip(0, periods - 1)
     levels = start + STEP * np.arange(periods)
-    difference = (levels[::-1] if descending else levels)[stepped]
-    held = gain * difference + hold_error
-    decided = gain * (levels[::-1] if descending else levels) + hold_error > threshold
+    if descending:
+        levels = levels[::-1]
+    decided = gain * levels + hold_error > threshold
     for stray in strays:
         decided[stray] = not decided[stray]
-    since = np.where(phase >= 0.5 * PERIOD + SHIFTER, phase - 0.5 * PERIOD - SHIFTER, phase + 0.5 * PERIOD - SHIFTER)
-    high = g_strobe > 0
+    split = high & (since >= settle)
+    winner = split & decided[evaluation]
+    loser = split & ~decided[evaluation]
+    difference = levels[stepped]
+    held = gain * difference + hold_error + np.where(winner, 1e-3, 0.0) - np.where(loser, 1e-3, 0.0)
+    common = np.where(high, np.minimum(since / 20e-9, 1.0), 0.0)
+    outb = np.where(winner, 3.3, np.where(loser, 0.0, common))
+    outa = np.where(loser, 3.3, np.where(winner, 0.0, common))
     out = np.where(high & (since < 10e-9), 1.2, 0.0)
-    late = high & (since >= settle) & decided[evaluation.clip(0, periods - 1)]
-    out = np.where(late, 1.2, out)
+    out = np.where(winner, 1.2, out)
     vectors = {"strobe": strobe, "g_strobe": g_strobe, "inp": 0.6 + difference / 2, "inn": 0.6 - difference / 2,
-               "gp": 0.6 + held / 2, "gn": 0.6 - held / 2, "cmp": out,
+               "gp": 0.6 + held / 2, "gn": 0.6 - held / 2, "outa": outa, "outb": outb, "cmp": out,
                "vddl": np.full_like(time, 1.2), "vddh": np.full_like(time, 3.3)}
     return time, vectors
 
@@ -96,15 +105,17 @@ def test_staircase_that_never_crosses_fails():
         offset.offset(difference, decided)
 
 
-@pytest.mark.parametrize("spoil", ["missing", "nan", "short"])
+@pytest.mark.parametrize("spoil", ["missing", "nan", "short", "flat"])
 def test_missing_or_broken_vector_fails(spoil):
     time, vectors = staircase_run(0.0)
     if spoil == "missing":
         del vectors["gn"]
     elif spoil == "nan":
         vectors["cmp"][100] = np.nan
-    else:
+    elif spoil == "short":
         vectors["inp"] = vectors["inp"][:-1]
+    else:
+        vectors["outa"] = np.zeros_like(time)
     with pytest.raises(MeasurementError):
         offset.decisions(time, vectors)
 
@@ -112,9 +123,9 @@ def test_missing_or_broken_vector_fails(spoil):
 def test_main_fails_on_missing_or_garbled_file(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert offset.main() == 1
-    (tmp_path / "cmpoffset.txt").write_text("0 0 0 0.6 0.6 0.6 0.6 0 1.2 3.3\n")
+    (tmp_path / "cmpoffset.txt").write_text("0 0 0 0.6 0.6 0.6 0.6 0 0 0 1.2 3.3\n")
     assert offset.main() == 1
-    (tmp_path / "cmpoffset.txt").write_text("0 0 0 0.6 0.6 0.6 0.6 0 1.2 fail\n")
+    (tmp_path / "cmpoffset.txt").write_text("0 0 0 0.6 0.6 0.6 0.6 0 0 0 1.2 fail\n")
     assert offset.main() == 1
     assert "offset_mv" not in capsys.readouterr().out
 
