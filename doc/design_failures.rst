@@ -77,16 +77,13 @@ the latter the worst of the pick and one code either side:
    * - ff_cold at VDDH 3.0 V
      - 1
      - 0.446
-   * - tt, resistors and capacitors bcs
-     - @BCSCODE@
-     - @BCSRMS@
-   * - tt, resistors and capacitors wcs
-     - @WCSCODE@
-     - @WCSRMS@
 
-The runs are `signoff sim signoff/shimstep.toml sparam --corner tt,ss_hot,ff_cold,ss_cold` and
-`signoff sim benches/crossings.toml sparam --corner tt_bcs,tt_wcs`. The best code does not move with the
-transistors or the temperature at typical resistors, and moves about two codes for 10% of rppd sheet. Every
+The runs are `signoff sim signoff/shimstep.toml sparam --corner tt,ss_hot,ff_cold,ss_cold` (the row at VDDH
+3.0 V from the at-variant that pick_offset_supply adds). The same sparam on the schematic core with typical transistors gave a best code of
+1 with bcs resistors and capacitors and 4 with wcs ones, so the best code follows the rppd sheet, about two
+codes for 10% of sheet, and hardly the transistors or the temperature. The same split on the extracted core
+(`signoff sim benches/crossings.toml sparam --corner tt_bcs,tt_wcs`) was started and stopped unfinished, to
+leave the cores to the CI run, and is not recorded. Every
 step of the line is rppd against the fixed 50 ohm ports and the fixed switch resistance. At bcs the 0.5 and
 1 dB bits are 11% heavy, the 2 and 4 dB bits 3% heavy, because the fixed switch resistance is a large share of
 their series arms, the large bits 0.1 dB heavy at code 0, and the comp legs 11% strong. The replica holds
@@ -242,6 +239,30 @@ times as long in gmin stepping (six states of sparam's line deck at tt with bcs 
 bypass is gone. A glitch of det near its trip can only reset the controller and force the safe state, and the
 reset's Schmitt trigger keeps its own hysteresis. The line's decks now also use the KLU solver, which gave the
 same S-parameters to 1e-11.
+
+Transient stopped on an isolbox diode
+-------------------------------------
+
+With the KLU solver in the chip and cal decks, the clean-clone CI run's chip bench at ff_cold stopped at 17.5 us
+("Timestep too small ... trouble with xdut.xline.xcore.xwell0.xdpwdnw", the p-well diode of the first drawn
+well), and cal at the ss_bcs crossing stopped the same way at 10.9 us. The same chip deck at ff_cold, run by
+hand from the CI run's folder, got past that point both without KLU and with KLU and Gear integration. KLU also
+made the run's memory grow faster (12.3 GB after 32 minutes against 7.8 GB without it). The chip and cal decks
+no longer use KLU; the line's operating-point decks keep it, where it gave the same S-parameters to 1e-11.
+The run without KLU at ff_cold went to its end in 2207 s with a peak of 9.06 GB. Its waves, read by hand with
+shimstep.chip's measure and the DC pick of 3 that cal printed at ff_cold in the same CI run, gave 0 sequence
+errors, code 3, a worst burst error of 0.361 dB (word 63) and 10.8 uA of idle current, all within their limits.
+This is a run by hand from a copy of the CI folder, not a signoff run.
+
+Whole-circuit run out of memory and CI over its time (open)
+-----------------------------------------------------------
+
+An ngspice chip run grows to 6 to 9 GB over its 37 us, though it saves 44 vectors. In the clean-clone CI run
+the tt chip run was killed out of memory while three other chip runs and two chip runs started by hand were
+running, so whole_circuit_typical and idle_current have no figure from it. Where the memory goes is not found
+yet. The same CI run took 130 minutes on 8 cores against the 60 allowed: twelve sparam runs of 400 operating
+points each, 34 cal runs, 200 levelshift samples and four chip runs of 40 minutes or more. Both stay on the
+pending list.
 
 Unused controller state left ready high
 ---------------------------------------

@@ -178,7 +178,8 @@ def netlist(schedule, where, stop, top="shimstep", options="", steady=False):
     operating point. The whole top, or its calibration path (top shimstep_cal), which is the same netlist
     in the same order whatever the analysis, so that a mismatch sample draws the same devices."""
     # Direct Newton on the wells and shifters stops on singular matrices, so the operating point
-    # starts from gmin stepping. The KLU solver is the faster one on a netlist of this size.
+    # starts from gmin stepping. The KLU solver is not used here: with it the transient stopped on an isolbox
+    # diode at ff_cold ("Timestep too small") and its memory grew to 9 GB.
     if top == "shimstep":
         cells = project_files(where, "cir/rf_line.sp", "cir/ctrl.sp", "cir/shimstep.sp")
     elif top == "shimstep_cal":
@@ -186,7 +187,7 @@ def netlist(schedule, where, stop, top="shimstep", options="", steady=False):
     else:
         raise ValueError(f"no top {top}")
     return [prelude(f"{top} run"), cells,
-            ".options noopiter klu", options, "", *supplies(schedule, steady), "", *clock_and_word(schedule, stop), "",
+            ".options noopiter", options, "", *supplies(schedule, steady), "", *clock_and_word(schedule, stop), "",
             "* RF PORTS",
             f"venvelope envelope 0 {_pwl(envelope_points(schedule))}",
             f"brf rf_source 0 v = {schedule.burst_volts} * v(envelope) * sin(2 * pi * {TONE:g} * time)",

@@ -13,52 +13,81 @@ between the switch nodes make the chain a 50 ohm artificial line.
 ```
 rf1 ─L─[16 dB T]─L─[0.5 sh]─L─[2 dB T]─L─[1 sh]─L─[4 dB T]─L─[comp sh]─L─[8 dB T]─L─ rf2
      L: inductor2 spirals of the 50 ohm artificial line (cir/rf_line.sp)
-     switches, pads, comp section and replicas: cir/core.sp
+     switches, pads, comp section and replicas: cir/core.sp, drawn by layout/core.py
         [8 dB replica + comp copy] rep_tap ─┐      ┌─ ref_tap [through replica + rppd divider]
                                             └─ StrongARM on VDDH ─┘
                                                      │ cmp
 clk, att[5:0] ─ shimstep_ctrl (FSM, state register, decoder) ─ 16 level shifters + drivers ─ gates
-por (RC + Schmitt, both supplies) ─┘            ready, code[2:0]
+por (RC + Schmitt, VDDL and VDDH sense) ─┘            ready, code[2:0]
 ```
 
 ## Results
 
-Every figure below comes from the schematic: the transistors of the kit with estimated junction areas and wire
-loads, the inductors by the project's own model, nothing drawn or extracted yet. They come from the run of
-`signoff run signoff/shimstep.toml` that `.ci/run` made in a clean clone on 2026-12-22 (45 minutes on 8 cores,
-verdict SIGNOFF OPEN), read from its report, and match the `signoff sim` runs of each bench made while designing.
-The specification's extracted rows are therefore judged on the schematic until the core is drawn.
+Two runs give the figures below, and every figure says which:
 
-| row | limit | tt | ss_hot | ff_cold | ss_cold | bench |
-|---|---|---|---|---|---|---|
-| RMS amplitude error, 64 states, 5 to 6 GHz | 0.4 dB max | 0.213 | 0.209 | 0.235 | 0.248 | sparam |
-| RMS phase error | 6 deg max | 1.04 | 2.30 | 1.83 | 1.30 | sparam |
-| return loss, both ports, all states | 10 dB min | 16.2 | 16.8 | 14.8 | 15.8 | sparam |
-| reference loss at 6 GHz | 10 dB max | 6.31 | 7.78 | 5.44 | 5.73 | sparam |
-| level-shifter failures, 200 samples | 0 | | | | 0 | levelshift |
-| gate settling to 10%, worst of 200 samples | 50 ns max | | | | 43.0 | levelshift |
-| calibration time from reset release | 15 us max | 1.77 | 1.79 | 1.79 | 1.74 | cal |
-| calibration code against the DC pick | 1 LSB max | 1 | 0 | 0 | 1 | cal |
-| calibration code, 30 samples at tt | 1 LSB max | 2 (missed, 7 of 30) | | | | cal |
-| idle current, both supplies | 20 uA max | 6.16 | | | | chip |
-| whole circuit, worst burst error at 5.8 GHz | 0.5 dB max | 0.238 | | | | chip |
-| whole circuit, failed sequence checks | 0 | 0 | 0 | 0 | 0 | chip |
-| reset hold after the later supply | 0.2 us min | 8.15 | 9.28 | 5.55 | 15.2 | por |
-| input P1dB at 5.8 GHz (stretch) | 12 dBm min | 16.9 | | | | p1db |
-| comparator offset sigma, 30 samples (own row) | 1.2 mV max | 0.84 | | | | cmpoffset |
-| line return loss at 6 GHz (own row) | 14 dB min | 14.6 | | | | line |
+- **ext**: the RF core drawn by `layout/core.py` and extracted (Magic, capacitance, one isolbox for each drawn
+  well), with the line inductors on the project's model and every other block on the schematic. From the run of
+  `signoff run signoff/shimstep.toml` that `.ci/run` made in a clean clone of commit 768ff55 on 2026-12-22
+  (130 minutes on 8 cores, verdict SIGNOFF FAIL; the misses behind it are now on the pending list).
+- **sch**: the whole circuit on the schematic (kit transistors with estimated junction areas and wire loads), from
+  the clean-clone CI run of the first landing (commit 272dbae, 2026-12-22), before this issue's replica,
+  comparator and reset changes. The schematic has none of the drawn wiring and is no longer a model of the line
+  (doc/design_failures.rst, "Phase and steps moved by the drawn wiring").
 
-Printed and not judged: pick_offset_lsb is 0 at all four corners, and the RMS amplitude error with the code held at
-its nominal 3 (precal) is 0.062, 0.209, 0.356 and 0.282 dB. The whole-circuit run loads codes 2, 4, 1 and 4 against
-DC picks of 3, 4, 1 and 5. The models' SOA check reports about 1,100 to 1,200 device and quantity excesses at every
-corner, because the hv devices see VDDH across their gate oxide, above the 3.0 V of the model cards.
+Blocks outside the core (shifters, detector, comparator, reset, controller) are on the schematic in both.
 
-The calibration code over 30 samples is the one binding row missed, and `signoff/pending` gives its cause. The
-model, the logic benches, the OpenROAD flow and the layout are not built yet and are on the same list.
+| row | limit | tt sch | tt ext | ss_hot sch | ss_hot ext | ff_cold sch | ff_cold ext | ss_cold sch | ss_cold ext | bench |
+|---|---|---|---|---|---|---|---|---|---|---|
+| RMS amplitude error, 64 states, 5 to 6 GHz | 0.4 dB max | 0.213 | 0.239 | 0.209 | 0.223 | 0.235 | **0.437** | 0.248 | 0.320 | sparam |
+| RMS phase error | 6 deg max | 1.04 | 1.59 | 2.30 | 3.18 | 1.83 | 2.15 | 1.30 | 1.60 | sparam |
+| return loss, both ports, all states | 10 dB min | 16.2 | 19.5 | 16.8 | 22.3 | 14.8 | 17.9 | 15.8 | 17.8 | sparam |
+| reference loss at 6 GHz | 10 dB max | 6.31 | 6.78 | 7.78 | 8.68 | 5.44 | 5.83 | 5.73 | 6.22 | sparam |
+| pick offset from the best code at RF (own row) | 1 LSB max | 0 | 0 | 0 | 0 | 0 | 1 | 0 | 1 | sparam |
+| pick offset at VDDH 3.0 / 3.6 V (own row) | 1 LSB max | | 1 / 0 | | 0 / 0 | | **2** / 1 | | 1 / 1 | sparam |
+| RMS amplitude error at VDDH 3.0 V (own row) | 0.4 dB max | | | | | | | | 0.296 | sparam |
+| calibration time from reset release | 15 us max | 1.77 | 1.80 | 1.79 | 1.78 | 1.79 | 1.77 | 1.74 | 1.75 | cal |
+| calibration code against the DC pick | 1 LSB max | 1 | 0 | 0 | 0 | 0 | 0 | 1 | 0 | cal |
+| calibration code, 30 samples at tt | 1 LSB max | 2 (missed) | 0 | | | | | | | cal |
+| tap crossing sigma, 30 samples at tt (own row) | 0.25 LSB max | | 0.061 | | | | | | | cal |
+| whole circuit, failed sequence checks | 0 | 0 | no figure | 0 | 0 | 0 | no figure | 0 | 0 | chip |
+| whole circuit, worst burst error at 5.8 GHz | 0.5 dB max | 0.238 | no figure | | 0.177 | | no figure | | 0.301 | chip |
+| idle current, both supplies | 20 uA max | 6.16 | no figure | | 5.52 | | | | 8.12 | chip |
+| level-shifter failures, 200 samples | 0 | | | | | | | 0 | **1** | levelshift |
+| gate settling to 10%, worst of 200 samples | 50 ns max | | | | | | | 43.0 | **50.8** | levelshift |
+| reset hold after the later supply, 1 us to 1 ms ramps | 0.2 us min | 8.15 | **-177** | 9.28 | **-135** | 5.55 | **-280** | 15.2 | **-178** | por |
+| the same over the 1 and 10 us ramps and the dips (own row) | 0.2 us min | | 8.45 | | 9.12 | | 5.93 | | 14.9 | por |
+| input P1dB at 5.8 GHz (stretch) | 12 dBm min | 16.9 | 17.5 | | | | | | | p1db |
+| comparator offset sigma, 30 samples (own row) | 1.2 mV max | 0.84 | 0.73 | | | | | | | cmpoffset |
+| line return loss at 6 GHz (own row) | 14 dB min | 14.6 | 14.6 | | | | | | | line |
+
+In the ext columns the blocks outside the core are on the schematic too; in the sch columns the reset was
+checked on the 1 and 10 us ramps only, before the 1 ms ramps were added. Bold figures miss their limit. "No
+figure": at tt the chip run was killed out of memory (four chip runs of 6 to 9 GB beside two more started by
+hand), and at ff_cold ngspice stopped at 17.5 us on an isolbox diode with the KLU solver, which the chip and cal
+decks no longer use. An earlier chip run at tt on the same design (`signoff sim signoff/shimstep.toml chip
+--corner tt`, 2026-12-22) gave 0 sequence errors, a burst error of 0.109 dB, an idle current of 7.58 uA, code 3
+against a DC pick of 3.
+
+Printed and not judged, ext: the best code at RF is 3, 3, 2 and 4 at tt, ss_hot, ff_cold and ss_cold, the pick
+is 3 at every corner, and the RMS amplitude error with the code held at 3 (precal) is 0.088, 0.119, 0.285 and
+0.211 dB. The models' SOA check reports about 3,000 excesses in each chip run, because the hv devices see VDDH
+across their gate oxide, above the 3.0 V of the model cards.
+
+Every miss is on the list in `signoff/pending`, which CI prints, with its cause and the number of attempts:
+the calibration cannot follow the rppd sheet against the 50 ohm ports (rms_amplitude_error at ff_cold,
+pick_offset_supply), no threshold can hold reset to 90% of a supply on a 1 ms ramp (power_on_reset), one
+level-shifter sample of 200 at ss_cold settles in 50.8 ns, the chip run's memory and the planted reset fault's
+crash at ss_cold. The clean-clone CI run took 130 minutes against the 60 allowed, and that is on the list too.
+The Python model, the logic's sign-off bench, the OpenROAD flow and the datasheet are not built yet. Design
+failures and their fixes are in doc/design_failures.rst, the review findings in doc/design_review.rst, the drawn
+core in doc/core_layout.rst and the crossing runs in doc/crossings.rst.
 
 ![Attenuation error of the 64 states at tt](doc/state_error_tt.png)
 
-The plot is made by `make plots` from the sparam run at tt.
+The plot is made by `make plots` from the sparam run at tt (extracted core). The drawn core, made by
+`make layout-png`:
+
+![Drawn core](doc/core_layout.png)
 
 ## Ports
 
@@ -75,17 +104,22 @@ The plot is made by `make plots` from the sparam run at tt.
 
 ## Getting started
 
-The project needs the machine's ngspice 45, Icarus Verilog 13, the IHP SG13G2 kit under `PDK_ROOT`, and the
-sign-off command `signoff`. The last line that `signoff run` prints is its verdict, and only `SIGNOFF PASS` is
-signed off. `SIGNOFF OPEN` means that everything that failed is on the list in `signoff/pending`.
+The project needs the machine's ngspice 45, Icarus Verilog 13, Magic, the IHP SG13G2 kit under `PDK_ROOT`, and
+`signoff`, the project's sign-off command, which judges every row against the specification's limits. The last
+line that `signoff run` prints is its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
+everything that failed is on the list in `signoff/pending`.
 
-Run the whole circuit at the typical corner and print its figures:
+Draw and extract the core, run the whole circuit at the typical corner, and print its sequence checks (the
+figures are in build/signoff/chip.txt and the rest in the log that it names):
 
-    python3 -m pip install numpy scipy scikit-rf pytest matplotlib && make chip
+    python3 -m pip install numpy scipy scikit-rf pytest matplotlib klayout && make chip
 
 Run the tests (pytest, then `signoff run` on each configuration in `signoff/`), as CI does:
 
-    python3 -m pip install numpy scipy scikit-rf pytest matplotlib && make test
+    python3 -m pip install numpy scipy scikit-rf pytest matplotlib klayout && make test
+
+`make crossings` runs each block's shortest bench at the crossings that CI does not run, `make plots` and
+`make layout-png` remake the pictures.
 
 ## Layout of the repository
 
@@ -93,8 +127,9 @@ Run the tests (pytest, then `signoff run` on each configuration in `signoff/`), 
 |---|---|
 | cir/ | one SPICE subcircuit a file, the top in cir/shimstep.sp, the inductor model in cir/inductor2.lib |
 | rtl/, tb/ | the controller in SystemVerilog and its Icarus benches |
-| benches/ | ngspice decks of the deck benches |
+| benches/ | ngspice decks of the deck benches, the crossing corners |
 | shimstep/ | Python command benches and measurements |
+| layout/ | the klayout.db script of the core, its extraction and picture |
 | signoff/ | the sign-off configuration, the copy of the locked limits, the pending list |
-| tests/ | pytest |
-| doc/ | design review table and notes on design failures |
+| tests/ | pytest, tests/faults (planted bugs) |
+| doc/ | design review table, notes on design failures, the drawn core, the crossing runs, plots |
