@@ -66,15 +66,58 @@ bench. What it gave, all with the extracted core:
        after reset release: met
    * - cal
      - ss_bcs
-     - **failed**: ngspice stopped at 10.9 us, "Timestep too small", on the p-well diode of the first
-       isolbox (xwell0). The chip bench at ff_cold in the CI run stopped the same way at 17.5 us (design
-       failure note "Transient stopped on an isolbox diode")
+     - with KLU: ngspice stopped at 10.9 us, "Timestep too small", on the p-well diode of the first isolbox
+       (xwell0), as the chip bench at ff_cold did in the CI run (design failure note "Transient stopped on an
+       isolbox diode"). Run again without KLU on commit 3c14f16: code 3 against a DC pick of 3, crossing 3.50,
+       tap_difference_mv 0.114, deciding trials held at +4.02 and -4.06 mV, 1.76 us: met
    * - cal
-     - ss_cold_3v0, ff_wcs
-     - not finished: over the bench's time-out while starved of processor time, so no figure
-   * - por, cmpoffset, levelshift
+     - ss_cold_3v0
+     - first run over the time-out while starved of processor time. Run again on commit 3c14f16: code 3
+       against a DC pick of 3, crossing 3.47, tap_difference_mv 0.117, 1.76 us: met
+   * - cal
+     - ff_wcs
+     - not finished: over the bench's time-out while starved of processor time, no figure
+   * - cmpoffset, levelshift
      - all four
      - not finished, no figure
+
+The reruns on commit 3c14f16 were ``signoff sim benches/crossings.toml cal --corner ss_bcs,ss_cold_3v0
+--samples 0 -j 2`` (extracted core) and, for por alone at the four crossings,
+``signoff sim benches/crossings.toml por --corner ss_cold_3v0,ff_hot_low,ss_bcs,ff_wcs --samples 0 -j 4``
+(schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - hold_fast_ramps_and_dips_us
+     - hold_us (1 ms ramps included)
+     - release_margin_v
+     - missed_resets, overlap_ns, safe_state_errors
+   * - ss_cold_3v0
+     - 16.29
+     - -36.85 (missed)
+     - 0.093
+     - 0, 0, 0
+   * - ff_hot_low
+     - 3.30
+     - -234.95 (missed)
+     - 0.132
+     - 0, 0, 0
+   * - ss_bcs
+     - 8.05
+     - -45.36 (missed)
+     - 0.087
+     - 0, 0, 0
+   * - ff_wcs
+     - 7.76
+     - -339.17 (missed)
+     - 0.138
+     - 0, 0, 0
+
+The fast ramps and dips hold at every crossing, and the detector keeps 0.087 V or more over the level from which
+a shifter switches, the least at ss with bcs resistors (review row 27 expected ss, -40 C, VDDH 3.0 V). The
+1 ms ramps miss at every crossing, as at the corners (power_on_reset on the pending list).
 
 An earlier partial run of the first command, in the session before, gave sparam at ff_hot_low an RMS amplitude
 error of 0.556 dB with a best code of 0 against the pick 3 (missed, the bcs sheet as in the open note

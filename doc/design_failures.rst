@@ -245,7 +245,7 @@ Transient stopped on an isolbox diode
 
 With the KLU solver in the chip and cal decks, the clean-clone CI run's chip bench at ff_cold stopped at 17.5 us
 ("Timestep too small ... trouble with xdut.xline.xcore.xwell0.xdpwdnw", the p-well diode of the first drawn
-well), and cal at the ss_bcs crossing stopped the same way at 10.9 us. The same chip deck at ff_cold, run by
+well), and cal at the ss_bcs crossing stopped the same way at 10.9 us; without KLU that cal run met (doc/crossings.rst). The same chip deck at ff_cold, run by
 hand from the CI run's folder, got past that point both without KLU and with KLU and Gear integration. KLU also
 made the run's memory grow faster (12.3 GB after 32 minutes against 7.8 GB without it). The chip and cal decks
 no longer use KLU; the line's operating-point decks keep it, where it gave the same S-parameters to 1e-11.

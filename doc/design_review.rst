@@ -342,5 +342,6 @@ bench was run on it. The reviewer worked the cases by hand and ran no bench.
      - The detector's margin over the level at which a shifter stops switching is smallest at ss, -40 C and
        VDDH 3.0 V, which no CI corner runs.
      - minor
-     - Run there among the crossings.
-     - por at ss_cold_3v0 (release_margin_v, doc/crossings.rst)
+     - Run there among the crossings: the margin is 0.093 V at ss_cold_3v0, and the least, 0.087 V, at ss
+       with bcs resistors.
+     - por at the four crossings (release_margin_v, doc/crossings.rst)
