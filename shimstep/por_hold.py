@@ -162,17 +162,17 @@ def measure(time, vectors, cases, partial=(), working=None):
     for case in cases:
         vddl, vddh = vectors[f"vddl_{case}"], vectors[f"vddh_{case}"]
         held = hold(time, vddl, vddh, vectors[f"rst_{case}"])
+        window = dip(time, vddl) if case in partial or case.startswith("dip") else None
         if case in partial:
             if working is None:
                 raise MeasurementError("partial dips need the probe's working level")
-            _, _, lowest = dip(time, vddl)
-            if held < 0 and lowest < working:
+            if held < 0 and window[2] < working:
                 missed.append(case)
         if case not in partial or held >= 0:
             holds[case] = held
         start = None
         if case.startswith("dip"):
-            start, stop, lowest = dip(time, vddl)
+            start, stop, lowest = window
             late = min(stop + AFTER, time[-1])
             gates[case] = (lowest, held >= 0, *(float(np.interp(when, time, vectors[f"{gate}_{case}"]))
                                                for when in (stop, late) for gate in ("thru", "pad")))
