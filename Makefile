@@ -30,7 +30,7 @@ crossings: all layout
 plots: all layout
 	signoff sim signoff/shimstep.toml sparam --corner tt --samples 0 --out build/signoff/plots
 	python3 -m shimstep.plots build/signoff/plots/spec/sparam/tt/sparam_states.csv 3 doc/state_error_tt.png \
-		"Attenuation error of the 64 states at code 3, tt, schematic (sparam)"
+		"Attenuation error of the 64 states at code 3, tt, extracted core (sparam)"
 
 pytest: all
 	python3 -m pytest -q tests

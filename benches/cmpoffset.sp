@@ -41,7 +41,9 @@ cw_cmp cmp 0 15f
 xbuf_cmp cmp_buffered cmp vddl 0 sg13g2_buf_1
 
 .save v(strobe) v(g_strobe) v(inp) v(inn) v(xcmp.gp) v(xcmp.gn) v(xcmp.outa) v(xcmp.outb) v(cmp) v(vddl) v(vddh)
-.tran 0.5n 9.81u
+* Steps are held to 2 ns, where the default would hold them to the 0.5 ns print step: at tt the offset is the
+* same to 0.1 uV and the held difference moves 2 uV, in 70% of the time.
+.tran 0.5n 9.81u 0 2n
 .control
 run
 set wr_singlescale

@@ -1,22 +1,22 @@
 .subckt comp node g_comp0 g_comp1 g_comp2 g_comp3 vddh vss
 
 * LEG 0
-xr_leg0 node leg0 vss rppd w=2u l=11.33u b=0 ; 0.1 dB leg, 0.098 dB at 5.5 GHz in the line on the extracted core
+xr_leg0 node leg0 vss rppd w=2u l=11.33u b=0 ; 0.1 dB leg, 0.100 dB at 5.5 GHz in the 8 dB state on the extracted core at tt
 xm_leg0 leg0 g0 vss body_leg0 sg13_hv_nmos w=8u l=0.45u ng=1 as=1.52p ad=1.52p ps=16.38u pd=16.38u ; on-resistance about a tenth of the leg
 xr_g0 g_comp0 g0 vss rhigh w=0.5u l=24u b=0 ; gate time constant under 10 ns
 
 * LEG 1
-xr_leg1 node leg1 vss rppd w=2u l=5.745u b=0 ; 0.2 dB leg, 0.211 dB at 5.5 GHz in the line on the extracted core
+xr_leg1 node leg1 vss rppd w=2u l=5.745u b=0 ; 0.2 dB leg, 0.216 dB at 5.5 GHz in the 8 dB state on the extracted core at tt
 xm_leg1 leg1 g1 vss body_leg1 sg13_hv_nmos w=16u l=0.45u ng=2 as=3.04p ad=3.04p ps=16.76u pd=16.76u ; on-resistance about a tenth of the leg
 xr_g1 g_comp1 g1 vss rhigh w=0.5u l=24u b=0 ; gate time constant under 10 ns
 
 * LEG 2
-xr_leg2 node leg2 vss rppd w=2u l=2.685u b=0 ; 0.4 dB leg, 0.430 dB at 5.5 GHz in the line on the extracted core
+xr_leg2 node leg2 vss rppd w=2u l=2.685u b=0 ; 0.4 dB leg, 0.439 dB at 5.5 GHz in the 8 dB state on the extracted core at tt
 xm_leg2 leg2 g2 vss body_leg2 sg13_hv_nmos w=30u l=0.45u ng=3 as=5.7p ad=5.7p ps=21.14u pd=21.14u ; on-resistance about a tenth of the leg
 xr_g2 g_comp2 g2 vss rhigh w=0.5u l=24u b=0 ; gate time constant under 10 ns
 
 * LEG 3
-xr_leg3 node leg3 vss rppd w=3u l=1.785u b=0 ; 0.8 dB leg, 0.890 dB at 5.5 GHz in the line on the extracted core
+xr_leg3 node leg3 vss rppd w=3u l=1.785u b=0 ; 0.8 dB leg, 0.914 dB at 5.5 GHz in the 24 dB state on the extracted core at tt
 xm_leg3 leg3 g3 vss body_leg3 sg13_hv_nmos w=60u l=0.45u ng=6 as=11.4p ad=11.4p ps=22.28u pd=22.28u ; on-resistance about a tenth of the leg
 xr_g3 g_comp3 g3 vss rhigh w=0.5u l=23.81u b=0 ; gate time constant under 10 ns
 

@@ -105,6 +105,10 @@ it from the GDS:
 - Magic gives each resistor body a node of its own, with capacitance and no DC path. The kit's rppd and rhigh
   models already hold the body's capacitance to the substrate, so that part is dropped, and half of the rest goes
   to each end of the resistor.
+- Magic gives each gate finger as a transistor of its own. Fingers with the same gate, body, length and
+  diffusion nets are merged into one device of ng fingers, with the widths and each net's drawn areas and
+  perimeters added, as the schematic draws them (design failure notes, "Fingers extracted as separate
+  transistors"). The core then holds 34 hv NMOS and one hv PMOS, as the schematic.
 - For each nBuLay it adds one kit isolbox, sized from the nBuLay (0.4 um inside the well's outer edge), between
   the nets found at the body tap and the ring and vss, with a nodeset of 0 V on the body and 3.3 V on the ring.
 

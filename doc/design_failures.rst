@@ -54,32 +54,47 @@ Calibration blind to the rppd sheet (open)
 ------------------------------------------
 
 With the replica fixed at code 3, sparam on the extracted core gives these best codes and RMS amplitude errors,
-the latter the worst of the pick and one code either side:
+the latter the worst of the pick and one code either side. The first two columns are from the core with each
+gate finger extracted as a transistor of its own (CI run of 768ff55), the last two from the core with its fingers
+merged ("Fingers extracted as separate transistors" below; `signoff sim signoff/shimstep.toml sparam` at each
+corner, 2026-12-22):
 
 .. list-table::
    :header-rows: 1
 
    * - Condition
-     - Best code
-     - RMS error (dB)
+     - Best code, fingers apart
+     - RMS error (dB), fingers apart
+     - Best code, merged
+     - RMS error (dB), merged
    * - tt
      - 3
      - 0.239
+     - 2
+     - 0.316
    * - ss_hot
      - 3
      - 0.223
+     - 3
+     - 0.209
    * - ff_cold
      - 2
      - 0.437
+     - 1
+     - 0.554
    * - ss_cold
      - 4
      - 0.320
+     - 3
+     - 0.265
    * - ff_cold at VDDH 3.0 V
      - 1
      - 0.446
+     - 1
+     - 0.557
 
 The runs are `signoff sim signoff/shimstep.toml sparam --corner tt,ss_hot,ff_cold,ss_cold` (the row at VDDH
-3.0 V from the at-variant that pick_offset_supply adds). The same sparam on the schematic core with typical transistors gave a best code of
+3.0 V from the at-variant that pick_offset_low_supply adds). The same sparam on the schematic core with typical transistors gave a best code of
 1 with bcs resistors and capacitors and 4 with wcs ones, so the best code follows the rppd sheet, about two
 codes for 10% of sheet, and hardly the transistors or the temperature. The same split on the extracted core
 (`signoff sim benches/crossings.toml sparam --corner tt_bcs,tt_wcs`) was started and stopped unfinished, to
@@ -254,15 +269,55 @@ shimstep.chip's measure and the DC pick of 3 that cal printed at ff_cold in the 
 errors, code 3, a worst burst error of 0.361 dB (word 63) and 10.8 uA of idle current, all within their limits.
 This is a run by hand from a copy of the CI folder, not a signoff run.
 
-Whole-circuit run out of memory and CI over its time (open)
------------------------------------------------------------
+Fingers extracted as separate transistors
+-----------------------------------------
 
-An ngspice chip run grows to 6 to 9 GB over its 37 us, though it saves 44 vectors. In the clean-clone CI run
-the tt chip run was killed out of memory while three other chip runs and two chip runs started by hand were
-running, so whole_circuit_typical and idle_current have no figure from it. Where the memory goes is not found
-yet. The same CI run took 130 minutes on 8 cores against the 60 allowed: twelve sparam runs of 400 operating
-points each, 34 cal runs, 200 levelshift samples and four chip runs of 40 minutes or more. Both stay on the
-pending list.
+Magic gives each gate finger of a drawn switch as a transistor of its own: 593 hv NMOS in the extracted core
+against the schematic's 34, each of one finger with its own drain and source areas. The kit's model treats a
+one-finger device's gate edges as outer ones, so each finger carried more capacitance than a finger inside a
+device of many. A small deck of a 300 um, L 0.45 um switch, off, with no junction area, gave 4.59 mS of
+susceptance at 6 GHz as 30 one-finger devices against 3.20 mS as one device of 30 fingers, the schematic's form;
+with the drawn areas the figures were 6.47 and 4.76 mS. Every extracted figure before this fix therefore had
+about a third more off capacitance in each switch than the drawn switches have, the comp legs had been sized to
+that line, and each run evaluated 613 transistor models where 35 serve.
+
+layout/extract.py now merges the fingers that share gate, body, length and both diffusion nets into one device
+of ng fingers, with the widths added and each net's drawn areas and perimeters added on its side, as an LVS
+compare merges them. The kit's model takes the given areas as they are, and its mismatch scales with the total
+width. The netlist then holds 34 hv NMOS and one hv PMOS, as the schematic, and signoff's pex check passes on it.
+
+On the merged core at tt (`signoff sim signoff/shimstep.toml sparam --corner tt`, 2026-12-22) the 8 dB state at
+code 0 is 0.06 dB heavier than before (-0.239 against -0.298 dB at 5.5 GHz), the best code at RF is 2 where it was
+3, and the RMS amplitude error over the pick and one code either side is 0.316 dB where it was 0.239 dB. The comp
+legs step the 8 dB state by 0.100, 0.216 and 0.439 dB and the 24 dB state by 0.914 dB with leg 3, within 3% of
+their earlier figures. The gate lines settle faster: levelshift over 200 samples at ss_cold gives 45.5 ns at worst
+with no failure, where the separate fingers gave 50.8 ns in sample 67. The same runs take a third to a half of the
+time (cal at tt 3.6 minutes against 10.5 in the CI run before, sparam 2.5 against 8, each run by hand
+while other runs shared the machine).
+
+Whole-circuit run out of memory and CI over its time
+----------------------------------------------------
+
+An ngspice chip run grew to 6 to 9 GB over its 37 us, though it saves 44 vectors, and the clean-clone CI run of
+768ff55 took 130 minutes on 8 cores against the 60 allowed; the next one, of 9ea4867, was stopped at 120 minutes.
+The memory came from the models' SOA check: with SWSOA set, the kit's models print a line on every evaluation of
+a device past its limits, and ngspice's memory grows with them (an 8 us start of the chip deck at tt: 202 MB and
+88 s with the check, 98 MB and 73 s without it). The check is now on only at the 3.6 V corners, as "shimstep
+architecture", section "Device stress", asks. The time had four causes besides the separate fingers above:
+
+- The pick deck of cal stepped its codes in a transient whose print step of 1 ns was also its largest time
+  step, and ran the bench clock while reset held. It now takes steps of up to 20 ns with the clock stopped.
+- cal's transient ran the clock through the 10 us that reset holds. The clock now starts at 4 us, before the
+  earliest release at any corner or crossing, and the bench fails if reset is released within a clock period of
+  the clock's start.
+- cmpoffset's staircase was held to 0.5 ns steps by its print step. It now takes steps of up to 2 ns, which gave
+  the same offset at tt to 0.1 uV.
+- por ran its 1 ms ramps and the nine trials of its shifter probe beside all ten fast cases, whose circuits
+  cost as much on each step at 0 V as in use, and the probe's steps were held to 1 ns. The fast cases, the
+  slow ramps and the probe are now three decks of the command bench shimstep.por, and the probe takes steps
+  of up to 5 ns: 200 s at tt against 449 s, with the same holds to 0.001 us on the fast cases and the same
+  probe level. The fast deck dropped KLU, with which the planted reset fault's run at ss_cold had stopped on
+  timestep as VDDL returned from its 5 us dip.
 
 Unused controller state left ready high
 ---------------------------------------

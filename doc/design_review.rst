@@ -210,7 +210,7 @@ fix and its test or run.
        3.45 and 3.61 over 81 process, resistor, temperature and VDDH conditions. The line's best code still moves
        about two codes with 10% of rppd sheet, which no on-chip ratio can see, so rms_amplitude_error is missed at
        the bcs conditions (doc note "Calibration blind to the rppd sheet").
-     - pick_offset and pick_offset_supply (sparam at every corner and at VDDH 3.0 and 3.6 V),
+     - pick_offset, pick_offset_low_supply and pick_offset_high_supply (sparam at every corner and at VDDH 3.0 and 3.6 V),
        rms_amplitude_error_slow_cold_low_supply, sparam printing the best code's score on the comp states and on
        all 64 states
    * - L4
@@ -283,14 +283,14 @@ process, resistor, temperature and VDDH conditions and 60 mismatch samples.
      - Not taken. The best code follows the rppd sheet against the 50 ohm ports, and a line-biased switch in the
        replica moves with transistor corner and temperature as much as with sheet, the wrong way at ff_cold. The
        miss stays open on the pending list as the first recorded attempt.
-     - pick_offset, pick_offset_supply, rms_amplitude_error at every corner
+     - pick_offset, pick_offset_low_supply, pick_offset_high_supply, rms_amplitude_error at every corner
    * - 22
      - The rppd contacts (3.5 ohm an end at 10 um) were 1.4% of each 1 kohm arm but 3.5% of the 396 ohm lower arm,
        with a temperature coefficient of -950 ppm/K against +170 ppm/K for the body, worth 0.3 codes of drift.
      - minor
      - Every arm resistor has the same 19 um length and takes its value from its width, so the contacts are the
        same share of every resistor.
-     - the 81-condition sweep of the replica alone, pick_offset_supply
+     - the 81-condition sweep of the replica alone, pick_offset_low_supply and pick_offset_high_supply
    * - 23
      - The comp legs load rep_in, so the first switches sat 50 mV apart at code 3, worth 0.3 codes at ss, 125 C
        and VDDH 3.0 V.

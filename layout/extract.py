@@ -133,6 +133,62 @@ def spread(lines, bodies):
     return out
 
 
+MOS = ("sg13_hv_nmos", "sg13_hv_pmos", "sg13_lv_nmos", "sg13_lv_pmos")
+UNITS = {"u": 1e-6, "p": 1e-12, "n": 1e-9, "": 1.0}
+
+
+def _number(text):
+    match = re.fullmatch(r"([0-9.eE+-]+)([upn]?)", text)
+    if not match:
+        raise SystemExit(f"extract: unreadable device value {text}")
+    return float(match.group(1)) * UNITS[match.group(2)]
+
+
+def merge_fingers(lines):
+    """Magic gives each gate finger as a device of its own. Fingers with the same gate, body, length and
+    the same two diffusion nets are merged into one device of ng fingers, as the schematic draws them,
+    the way an LVS compare merges them: widths add, and each net's drawn area and perimeter add on its
+    side. The kit's model takes the given areas as they are, so the junctions stay the drawn ones, and
+    its mismatch scales with the total width as for the fingers together. The core then needs a
+    seventeenth of the model evaluations."""
+    groups, out = {}, []
+    for line in lines:
+        fields = line.split()
+        if line[:1] not in "Xx" or len(fields) < 6 or fields[5] not in MOS:
+            out.append(line)
+            continue
+        drain, gate, source, body, model = fields[1:6]
+        values = dict(field.split("=", 1) for field in fields[6:])
+        if set(values) != {"ad", "pd", "as", "ps", "w", "l"} or drain == source:
+            out.append(line)
+            continue
+        key = (model, gate, body, values["l"], frozenset((drain, source)))
+        if key not in groups:
+            groups[key] = {"name": fields[0], "drain": drain, "source": source, "w": 0.0, "ng": 0,
+                           "ad": 0.0, "pd": 0.0, "as": 0.0, "ps": 0.0}
+            out.append(key)
+        group = groups[key]
+        same = drain == group["drain"]
+        group["w"] += _number(values["w"])
+        group["ng"] += 1
+        group["ad"] += _number(values["ad" if same else "as"])
+        group["pd"] += _number(values["pd" if same else "ps"])
+        group["as"] += _number(values["as" if same else "ad"])
+        group["ps"] += _number(values["ps" if same else "pd"])
+    merged = []
+    for item in out:
+        if isinstance(item, str):
+            merged.append(item)
+            continue
+        model, gate, body, length, _ = item
+        group = groups[item]
+        merged.append(f"{group['name']} {group['drain']} {gate} {group['source']} {body} {model} "
+                      f"w={group['w'] * 1e6:.6g}u l={length} ng={group['ng']} "
+                      f"ad={group['ad'] * 1e12:.6g}p pd={group['pd'] * 1e6:.6g}u "
+                      f"as={group['as'] * 1e12:.6g}p ps={group['ps'] * 1e6:.6g}u")
+    return merged
+
+
 def assemble(magic_text, found, ports, bodies):
     """Magic's devices and capacitances, in the schematic's port order, with one isolbox for each well."""
     body = magic_text.replace("\n+", " ")
@@ -146,14 +202,14 @@ def assemble(magic_text, found, ports, bodies):
         raise SystemExit(f"extract: ports without a label in the layout: {' '.join(missing)}")
     lines = body[header.end():].split("\n")
     end = next(index for index, line in enumerate(lines) if line.lower().startswith(".ends"))
-    devices = spread([line for line in lines[:end] if line.strip() and not line.startswith("*")], bodies)
+    devices = merge_fingers(spread([line for line in lines[:end] if line.strip() and not line.startswith("*")], bodies))
     used = {net for line in devices if line[:1] in "Xx" for net in line.split()[1:] if "=" not in net}
     floating = {net for line in devices if line[:1] == "C" for net in line.split()[1:3]} - used - set(order)
     if floating:
         raise SystemExit(f"extract: nets with capacitance and no device: {' '.join(sorted(floating)[:8])}")
-    text = [f"* core, extracted from {GDS.relative_to(ROOT)} by layout/{Path(__file__).name}: Magic's devices and",
-            "* capacitances, and one kit isolbox for each nBuLay, sized from it, on the nets that Magic found at",
-            "* the well's body tap and ring.",
+    text = [f"* core, extracted from {GDS.relative_to(ROOT)} by layout/{Path(__file__).name}: Magic's devices, with",
+            "* parallel fingers merged, and capacitances, and one kit isolbox for each nBuLay, sized from it, on",
+            "* the nets that Magic found at the well's body tap and ring.",
             ".subckt core " + " ".join(order), *devices, "", "* ISOLATED WELLS"]
     names = " ".join(devices)
     for index, box in enumerate(found):

@@ -5,7 +5,7 @@ import numpy as np
 
 from .chip import read_code
 from .pick import CODES, crossing_code, pick_from_taps
-from .sequence import Schedule, control, netlist
+from .sequence import PERIOD, Schedule, control, netlist
 from .spice import command, environment, folder, read_named, run, values
 from .waveform import MeasurementError, crossing, value_at
 
@@ -19,8 +19,16 @@ NODES = ["v(xdut.rst_n)", "v(ready)", "v(code2)", "v(code1)", "v(code0)", *TAPS,
 READ_BEFORE = 2e-9  # taps and decisions are read this long before the strobe edge that ends the phase
 
 
-def schedule():
-    return Schedule(vddh_start=0.5e-6, vddh_ramp=1e-6, vddl_start=0.5e-6, vddl_ramp=1e-6, clock_start=2e-6,
+# The clock starts a microsecond before reset is released, at the time that the pick deck, the same netlist
+# with the clock stopped, shows the release; or at 4 us, once the supplies are up, where the pick deck shows
+# none. Clock edges while reset holds cost time steps and test nothing here; the chip bench runs the clock
+# through the ramps. The bench fails if reset is released within a clock period of the clock's start.
+CLOCK_START = 4e-6
+CLOCK_LEAD = 1e-6
+
+
+def schedule(clock_start=CLOCK_START):
+    return Schedule(vddh_start=0.5e-6, vddh_ramp=1e-6, vddl_start=0.5e-6, vddl_ramp=1e-6, clock_start=clock_start,
                     states_start=40e-6, words=[])
 
 
@@ -28,9 +36,11 @@ def schedule():
 # The pick deck is the transient's netlist, so ngspice draws the same mismatch for the same devices. Sources
 # placed after every device force the controller's replica and comp lines, and the level shifters carry them
 # to the gates as in the transient. A co-simulation runs once a session, so the codes are stepped in one
-# transient rather than in repeated operating points.
+# transient rather than in repeated operating points. The clock stays low, and the run goes on after the
+# sweep until PICK_STOP so that it shows when reset is released.
 CODE_START = 2e-6   # the supplies are up and the shifters settled
 CODE_STEP = 400e-9
+PICK_STOP = 30e-6
 
 
 def code_levels(bit, vdd):
@@ -43,23 +53,33 @@ def code_levels(bit, vdd):
 
 
 def pick_deck(where, vdd):
-    stop = CODE_START + CODES * CODE_STEP
-    lines = netlist(schedule(), where, stop, TOP)
+    lines = netlist(schedule(clock_start=2 * PICK_STOP), where, PICK_STOP, TOP)
     lines += ["* FORCING", "vforce_replica_off xdut.replica_off 0 dc 0"]
     lines += [f"vforce_comp{bit} xdut.comp{bit} 0 {code_levels(bit, vdd)}" for bit in range(3)]
-    lines += [".control", "save v(xdut.rep_tap) v(xdut.ref_tap)", f"tran 1n {stop:.6g}"]
+    lines += [".control", "save v(xdut.rep_tap) v(xdut.ref_tap) v(xdut.rst_n)", f"tran 1n {PICK_STOP:.6g} 0 20n"]
     for code in range(CODES):
         read = CODE_START + (code + 1) * CODE_STEP - 5e-9
         for side in ("rep", "ref"):
             lines += [f"meas tran {side}_tap_{code} find v(xdut.{side}_tap) at={read:.6g}",
                       f'echo "{side}_tap_{code} = $&{side}_tap_{code}"']
+    lines += ["set wr_singlescale", "set wr_vecnames", "wrdata pick_reset.txt v(xdut.rst_n)"]
     return "\n".join(lines + [".endc", ".end"])
 
 
 def same_draw_taps(where, vdd):
+    """Both taps at every code, and the time at which reset is released, or None where it is not."""
     text, _ = run(pick_deck(where, vdd), where, "pick", minutes=15)
     found = values(text, [f"{side}_tap_{code}" for code in range(CODES) for side in ("rep", "ref")])
-    return [found[f"rep_tap_{code}"] for code in range(CODES)], [found[f"ref_tap_{code}"] for code in range(CODES)]
+    time, wave = read_named(where / "pick_reset.txt")
+    try:
+        release = crossing(time, wave["v(xdut.rst_n)"], vdd / 2)
+    except MeasurementError:
+        release = None
+    return [found[f"rep_tap_{code}"] for code in range(CODES)], [found[f"ref_tap_{code}"] for code in range(CODES)], release
+
+
+def clock_start(release):
+    return CLOCK_START if release is None else max(CLOCK_START, release - CLOCK_LEAD)
 
 
 # TRIALS OF THE SEARCH
@@ -112,15 +132,17 @@ def tap_difference(found, rep_taps, ref_taps):
 def main():
     where = folder()
     vdd, vddh = float(environment("SIGNOFF_VDD")), float(environment("SIGNOFF_VDDH"))
-    rep_taps, ref_taps = same_draw_taps(where, vdd)
+    rep_taps, ref_taps, early_release = same_draw_taps(where, vdd)
     pick = pick_from_taps(rep_taps, ref_taps)
 
     # The run ends once ready is fully high, where the code pins have settled too.
-    plan = schedule()
+    plan = schedule(clock_start(early_release))
     lines = netlist(plan, where, 40e-6, TOP) + control(NODES, 40e-6, stop_when=f"v(ready) > {0.95 * vdd:.4g}")
     run("\n".join(lines), where, "cal", minutes=30)
     time, wave = read_named(where / "waves.txt")
     release = crossing(time, wave["v(xdut.rst_n)"], vdd / 2)
+    if release < plan.clock_start + PERIOD:
+        raise MeasurementError(f"reset released at {release * 1e6:.3g} us, before the clock had run a period")
     ready = crossing(time, wave["v(ready)"], vdd / 2, after=release)
     code = read_code(time, wave, time[-1], vdd)
     found = trials(time, wave, vdd, vddh)
@@ -131,6 +153,7 @@ def main():
         print(f"trial{index}_held_mv = {trial['held'] * 1e3:.4f}")
         print(f"trial{index}_decision = {trial['decision']}")
     print(f"release_us = {release * 1e6:.4g}")
+    print(f"clock_start_us = {plan.clock_start * 1e6:.4g}")
     print(f"code = {code}")
     print(f"dc_pick = {pick}")
     print(f"crossing_lsb = {crossing_code(rep_taps, ref_taps):.4f}")

@@ -11,6 +11,7 @@ from .waveform import average, crossing, tone_amplitude, value_at
 RAIL_SHARE = 0.1
 TAP_LIMIT = 1e-3          # 1 mV on a 1 kohm replica load is 1 uA
 EARLY_CURRENT_LIMIT = 20e-6
+SOA_VDDH = 3.6            # the corners with the widest VDDH, where the kit's 3.3 V gate rating is exceeded
 
 GATES = {line: [f"v(xdut.{node})" for node in nodes] for line, nodes in settling.GATES.items()}
 NODES = ["v(vddl)", "v(vddh)", "v(xdut.rst_n)", "v(ready)", "v(code2)", "v(code1)", "v(code0)", "v(rf2)",
@@ -84,13 +85,21 @@ def main():
     vdd, vddh = float(environment("SIGNOFF_VDD")), float(environment("SIGNOFF_VDDH"))
     pick = dc_pick(where)
     schedule = Schedule()
-    # The models report SOA excesses only with SWSOA set. They are counted, one for each device and quantity.
-    text, excesses = run(deck(schedule, where, schedule.stop, NODES, options=".param SWSOA=1"), where, "chip", minutes=55)
+    # The models report SOA excesses only with SWSOA set, and then print a line on every evaluation of an
+    # exceeding device: ngspice's memory grew to 3.6 GB in the run at tt, and an 8 us start ran 20% slower.
+    # The check is on at the 3.6 V corners, as "shimstep architecture", section "Device stress", asks, and the excesses
+    # are counted, one for each device and quantity. At the other corners it is off and no count is printed.
+    soa = vddh >= SOA_VDDH
+    options = ".param SWSOA=1" if soa else ""
+    text, excesses = run(deck(schedule, where, schedule.stop, NODES, options=options), where, "chip", minutes=40)
     time, wave = read_named(where / "waves.txt")
     figures = measure(time, wave, schedule, pick, vdd, vddh)
-    figures["soa_warnings"] = len(excesses)
-    for device, quantity in sorted(excesses)[:20]:
-        print("soa:", device, quantity)
+    if soa:
+        figures["soa_warnings"] = len(excesses)
+        for device, quantity in sorted(excesses)[:20]:
+            print("soa:", device, quantity)
+    else:
+        print(f"soa: check off at VDDH {vddh:g} V, below {SOA_VDDH:g} V")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 

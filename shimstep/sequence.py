@@ -179,7 +179,7 @@ def netlist(schedule, where, stop, top="shimstep", options="", steady=False):
     in the same order whatever the analysis, so that a mismatch sample draws the same devices."""
     # Direct Newton on the wells and shifters stops on singular matrices, so the operating point
     # starts from gmin stepping. The KLU solver is not used here: with it the transient stopped on an isolbox
-    # diode at ff_cold ("Timestep too small") and its memory grew to 9 GB.
+    # diode at ff_cold ("Timestep too small").
     if top == "shimstep":
         cells = project_files(where, "cir/rf_line.sp", "cir/ctrl.sp", "cir/shimstep.sp")
     elif top == "shimstep_cal":

@@ -122,3 +122,9 @@ def test_missing_cosimulation_image_fails_at_once(monkeypatch, tmp_path):
                                   "Error: mismatched XSPICE/co-simulator input counts: 9/8."])
 def test_cosimulation_complaints_are_errors(line):
     assert ERRORS.search(f"Circuit: run\n{line}\nNote: done\n")
+
+
+def test_clock_starts_a_microsecond_before_the_release_and_never_before_the_supplies_are_up():
+    assert cal.clock_start(None) == pytest.approx(4e-6)
+    assert cal.clock_start(11.41e-6) == pytest.approx(10.41e-6)
+    assert cal.clock_start(4.5e-6) == pytest.approx(4e-6)

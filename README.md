@@ -127,7 +127,7 @@ Run the tests (pytest, then `signoff run` on each configuration in `signoff/`), 
 |---|---|
 | cir/ | one SPICE subcircuit a file, the top in cir/shimstep.sp, the inductor model in cir/inductor2.lib |
 | rtl/, tb/ | the controller in SystemVerilog and its Icarus benches |
-| benches/ | ngspice decks of the deck benches, the crossing corners |
+| benches/ | ngspice decks of the deck benches and of the reset's command bench, the crossing corners |
 | shimstep/ | Python command benches and measurements |
 | layout/ | the klayout.db script of the core, its extraction and picture |
 | signoff/ | the sign-off configuration, the copy of the locked limits, the pending list |
