@@ -46,5 +46,7 @@ xmp_out rst_n trig vddl vddl sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68
 cw_node node vss 5f ; wire estimate
 cw_hold hold vss 2f ; wire estimate
 cw_late late vss 2f ; wire estimate
+cw_upper upper vss 1f ; wire estimate, which also stops ngspice losing its step as the trigger flips at ss_cold
+cw_lower lower vss 1f ; wire estimate
 
 .ends por

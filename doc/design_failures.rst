@@ -269,6 +269,27 @@ shimstep.chip's measure and the DC pick of 3 that cal printed at ff_cold in the 
 errors, code 3, a worst burst error of 0.361 dB (word 63) and 10.8 uA of idle current, all within their limits.
 This is a run by hand from a copy of the CI folder, not a signoff run.
 
+Steps lost in the clean-clone CI run of 899fffd
+-----------------------------------------------
+
+That run, the first with the fingers merged, took 50 minutes and ended SIGNOFF FAIL on three ngspice stops, all
+"Timestep too small":
+
+- cal at tt samples 10 and 16, at 12.6 and 12.7 us, on the p-well diode of the first drawn well (the 16 dB pad's
+  input switch), with trapezoidal integration. The same deck of sample 16 stopped at the same place with Gear
+  integration, and went to its end with steps of at most 5 ns or with 1 Tohm from every node to ground. Both
+  gave the same release, calibration time and held differences to 0.01 mV. The cal decks now carry the 1 Tohm
+  shunt (rshunt), which adds 3.3 pA at VDDH.
+- por at ss_cold, at 18.8 us in the fast deck, on the upper node of the reset's Schmitt trigger as it flipped,
+  now that the deck runs without KLU and without the other cases beside it. The trigger's two inner nodes had no
+  wire load. With 1 fF each, an estimate of their wiring, the deck goes to its end, as it also did with steps of
+  at most 10 ns.
+
+Before that run, a run by hand of the planted reset fault at ff_cold had stopped 472 us into the slow deck's
+VDDL-first ramp, with the 1 us print step as its largest step. The slow deck's steps are held to 0.2 us since
+899fffd, and in the CI run the patched copy ran to its end at all four corners (-0.40 us over the fast ramps and
+dips, 2 missed resets).
+
 Fingers extracted as separate transistors
 -----------------------------------------
 
