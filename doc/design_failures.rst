@@ -276,10 +276,15 @@ That run, the first with the fingers merged, took 50 minutes and ended SIGNOFF F
 "Timestep too small":
 
 - cal at tt samples 10 and 16, at 12.6 and 12.7 us, on the p-well diode of the first drawn well (the 16 dB pad's
-  input switch), with trapezoidal integration. The same deck of sample 16 stopped at the same place with Gear
-  integration, and went to its end with steps of at most 5 ns or with 1 Tohm from every node to ground. Both
-  gave the same release, calibration time and held differences to 0.01 mV. The cal decks now carry the 1 Tohm
-  shunt (rshunt), which adds 3.3 pA at VDDH.
+  input switch), with trapezoidal integration, while the well's body and ring stood still at 0 and 3.3 V. The
+  deck of sample 16 stopped at the same place with Gear integration. With 1 Tohm from every node to ground both
+  went to their end, but sample 12, which the CI run had carried through, then stopped at 12.57 us in the same
+  way. With steps of at most 5 ns all three go to their end, with the same release, calibration time and held
+  differences to 0.01 mV as the other variants, so cal's transient now takes steps of at most 5 ns.
+  Over 30 samples at tt with those steps (`signoff sim signoff/shimstep.toml cal --corner tt --samples 30`), the
+  pick deck of sample 21 then stopped the same way on the n-well diode of another well as reset released, at
+  11.4 us; with Gear integration, as with steps of at most 5 ns, it goes to its end, and the pick deck now uses
+  Gear integration.
 - por at ss_cold, at 18.8 us in the fast deck, on the upper node of the reset's Schmitt trigger as it flipped,
   now that the deck runs without KLU and without the other cases beside it. The trigger's two inner nodes had no
   wire load. With 1 fF each, an estimate of their wiring, the deck goes to its end, as it also did with steps of
@@ -339,6 +344,10 @@ architecture", section "Device stress", asks. The time had four causes besides t
   of up to 5 ns: 200 s at tt against 449 s, with the same holds to 0.001 us on the fast cases and the same
   probe level. The fast deck dropped KLU, with which the planted reset fault's run at ss_cold had stopped on
   timestep as VDDL returned from its 5 us dip.
+
+With these cuts the clean-clone CI run of 899fffd took 3001 s (50 minutes) on 8 cores, against the 60 minutes
+allowed and the 30 aimed at. The chip runs at the two 3.6 V corners, 18 to 20 minutes each and started after
+the 34 cal runs, set its length.
 
 Unused controller state left ready high
 ---------------------------------------

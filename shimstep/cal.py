@@ -25,11 +25,14 @@ READ_BEFORE = 2e-9  # taps and decisions are read this long before the strobe ed
 # through the ramps. The bench fails if reset is released within a clock period of the clock's start.
 CLOCK_START = 4e-6
 CLOCK_LEAD = 1e-6
-# ngspice lost its step on the p-well diode of an isolated well in 2 of the 30 samples at tt ("Timestep too
-# small" at 12.6 and 12.7 us), with trapezoidal and with Gear integration. 1 Tohm from every node to ground
-# carries it through, with the same release, calibration time and held differences to 0.02 mV as steps of
-# 5 ns; it adds 3.3 pA at VDDH, far below any current that the bench reads.
-SHUNT = ".options rshunt=1e12"
+# ngspice lost its step on the p-well diode of an isolated well, with the well's nodes still, at 12.6 to 12.7 us,
+# during the search ("Timestep too small"): samples 10 and 16 at tt with trapezoidal integration, 16 also with
+# Gear, and 12 with a 1 Tohm shunt from every node, which carried 10 and 16 through. With steps of at most 5 ns
+# all three went to their end, with the same release, calibration time and held differences to 0.01 mV.
+MOST_STEP = 5e-9
+# The pick deck of sample 21 at tt lost its step in the same way on an isolated well's n-well diode as reset
+# released, at 11.4 us; with Gear integration it went to its end, as with steps of at most 5 ns.
+PICK_METHOD = ".options method=gear"
 
 
 def schedule(clock_start=CLOCK_START):
@@ -58,7 +61,7 @@ def code_levels(bit, vdd):
 
 
 def pick_deck(where, vdd):
-    lines = netlist(schedule(clock_start=2 * PICK_STOP), where, PICK_STOP, TOP, options=SHUNT)
+    lines = netlist(schedule(clock_start=2 * PICK_STOP), where, PICK_STOP, TOP, options=PICK_METHOD)
     lines += ["* FORCING", "vforce_replica_off xdut.replica_off 0 dc 0"]
     lines += [f"vforce_comp{bit} xdut.comp{bit} 0 {code_levels(bit, vdd)}" for bit in range(3)]
     lines += [".control", "save v(xdut.rep_tap) v(xdut.ref_tap) v(xdut.rst_n)", f"tran 1n {PICK_STOP:.6g} 0 20n"]
@@ -142,7 +145,8 @@ def main():
 
     # The run ends once ready is fully high, where the code pins have settled too.
     plan = schedule(clock_start(early_release))
-    lines = netlist(plan, where, 40e-6, TOP, options=SHUNT) + control(NODES, 40e-6, stop_when=f"v(ready) > {0.95 * vdd:.4g}")
+    lines = netlist(plan, where, 40e-6, TOP) + control(NODES, 40e-6, stop_when=f"v(ready) > {0.95 * vdd:.4g}",
+                                                        most_step=MOST_STEP)
     run("\n".join(lines), where, "cal", minutes=30)
     time, wave = read_named(where / "waves.txt")
     release = crossing(time, wave["v(xdut.rst_n)"], vdd / 2)

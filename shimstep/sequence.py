@@ -166,11 +166,11 @@ def calibration_path():
     return "* calibration path of cir/shimstep.sp\n" + "\n".join(kept)
 
 
-def control(saves, stop, stop_when=None, data="waves.txt"):
+def control(saves, stop, stop_when=None, data="waves.txt", most_step=10e-9):
     lines = [".control", "save " + " ".join(saves)]
     if stop_when:
         lines.append(f"stop when {stop_when}")
-    return lines + [f"tran 0.5n {stop:.6g} 0 10n", "set wr_singlescale", "set wr_vecnames", f"wrdata {data} " + " ".join(saves), ".endc", ".end"]
+    return lines + [f"tran 0.5n {stop:.6g} 0 {most_step:.3g}", "set wr_singlescale", "set wr_vecnames", f"wrdata {data} " + " ".join(saves), ".endc", ".end"]
 
 
 def netlist(schedule, where, stop, top="shimstep", options="", steady=False):
