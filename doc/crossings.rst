@@ -125,4 +125,10 @@ error of 0.556 dB with a best code of 0 against the pick 3 (missed, the bcs shee
 two figures cannot be traced to a run folder, and the runs are to be made again. cmpoffset at ss_cold with
 VDDH 3.0 V (hold gain 0.963) is recorded in the design failure note "Comparator held difference".
 
+All the cal runs above were made on the core with each gate finger extracted as a transistor of its own,
+before the fingers were merged (design failure note "Fingers extracted as separate transistors"), and with
+the clock running through reset. The por runs were made on the single deck that the bench used then; the
+reset's circuit is the same but for 1 fF of wire estimate on each inner node of its trigger. None has been
+run again since.
+
 The crossings item stays on the pending list until the whole target has run and each figure is recorded here.

@@ -269,8 +269,8 @@ shimstep.chip's measure and the DC pick of 3 that cal printed at ff_cold in the 
 errors, code 3, a worst burst error of 0.361 dB (word 63) and 10.8 uA of idle current, all within their limits.
 This is a run by hand from a copy of the CI folder, not a signoff run.
 
-Steps lost in the clean-clone CI run of 899fffd
------------------------------------------------
+Steps lost in the clean-clone CI runs
+-------------------------------------
 
 That run, the first with the fingers merged, took 50 minutes and ended SIGNOFF FAIL on three ngspice stops, all
 "Timestep too small":
@@ -294,6 +294,14 @@ Before that run, a run by hand of the planted reset fault at ff_cold had stopped
 VDDL-first ramp, with the 1 us print step as its largest step. The slow deck's steps are held to 0.2 us since
 899fffd, and in the CI run the patched copy ran to its end at all four corners (-0.40 us over the fast ramps and
 dips, 2 missed resets).
+
+The clean-clone CI run of ac136c8, with those settings, took 2717 s (45 minutes) and stopped three times more in
+the same way: cal at tt sample 18 at 12.93 us on the same p-well diode, the chip run at ss_cold at 26.9 us on it
+too, and por at tt at 11.86 us on the trigger's upper node in the 1 us dip case, now with its wire load. Each
+change of step, integration method or wire load has moved these stops to other samples and corners without
+removing them, and no setting is yet known that rules them out; the rows they leave without a figure are on the
+pending list with this cause. ngspice's runs are repeatable: a stopped deck, run again by hand, stops at the same
+time.
 
 Fingers extracted as separate transistors
 -----------------------------------------

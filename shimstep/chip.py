@@ -87,8 +87,9 @@ def main():
     schedule = Schedule()
     # The models report SOA excesses only with SWSOA set, and then print a line on every evaluation of an
     # exceeding device: ngspice's memory grew to 3.6 GB in the run at tt, and an 8 us start ran 20% slower.
-    # The check is on at the 3.6 V corners, as "shimstep architecture", section "Device stress", asks, and the excesses
-    # are counted, one for each device and quantity. At the other corners it is off and no count is printed.
+    # The check is on at the 3.6 V corners, as "shimstep architecture", section "Device stress", asks, and
+    # the excesses are counted, one for each device and quantity. At the other corners it is off and no
+    # count is printed.
     soa = vddh >= SOA_VDDH
     options = ".param SWSOA=1" if soa else ""
     text, excesses = run(deck(schedule, where, schedule.stop, NODES, options=options), where, "chip", minutes=40)
