@@ -300,8 +300,9 @@ the same way: cal at tt sample 18 at 12.93 us on the same p-well diode, the chip
 too, and por at tt at 11.86 us on the trigger's upper node in the 1 us dip case, now with its wire load. Each
 change of step, integration method or wire load has moved these stops to other samples and corners without
 removing them, and no setting is yet known that rules them out; the rows they leave without a figure are on the
-pending list with this cause. ngspice's runs are repeatable: a stopped deck, run again by hand, stops at the same
-time.
+pending list with this cause. A stopped deck run again by hand stopped at the same time, but the next
+clean-clone CI run, of 47e833c with the same circuit and benches, carried cal sample 18 through: these stops are
+not repeatable from one CI run to the next.
 
 Fingers extracted as separate transistors
 -----------------------------------------
