@@ -26,11 +26,11 @@ crossings: all layout
 		--out build/signoff/crossings
 	signoff sim benches/crossings.toml sparam --corner tt_bcs,tt_wcs --samples 0 -j 2 --out build/signoff/sheet
 
-# datasheet plot from sparam at tt, where the pick is code 3
+# datasheet plot from sparam at tt, where the pick is code 2
 plots: all layout
 	signoff sim signoff/shimstep.toml sparam --corner tt --samples 0 --out build/signoff/plots
-	python3 -m shimstep.plots build/signoff/plots/spec/sparam/tt/sparam_states.csv 3 doc/state_error_tt.png \
-		"Attenuation error of the 64 states at code 3, tt, extracted core (sparam)"
+	python3 -m shimstep.plots build/signoff/plots/spec/sparam/tt/sparam_states.csv 2 doc/state_error_tt.png \
+		"Attenuation error of the 64 states at code 2, tt, extracted core (sparam)"
 
 pytest: all
 	python3 -m pytest -q tests

@@ -40,18 +40,19 @@ xr_g2 g_comp2 g2 vss rhigh w=0.5u l=24u b=0 ; same gate line as the core leg
 * THROUGH PATH AND DIVIDER
 xr_ref_source_a supply ref_s vss rppd w=10.015u l=19u b=0 ; half of 1 kohm, as the attenuated path
 xr_ref_source_b ref_s ref_in vss rppd w=10.015u l=19u b=0 ; second half
-* The comp legs load rep_in, so an always-on leg loads ref_in alike, as the legs do midway between codes 3
-* and 4. Both first switches then sit at the same level at the deciding trials.
-xr_ref_leg ref_in ref_leg vss rppd w=0.5u l=24.25u b=0 ; 13.3 kohm with its switch
+* The comp legs load rep_in, so an always-on leg loads ref_in alike, as the legs do midway between codes 2
+* and 3. Both first switches then sit at the same level at the deciding trials.
+xr_ref_leg ref_in ref_leg vss rppd w=0.5u l=32.2u b=0 ; 17.4 kohm with its switch
 xm_ref_leg ref_leg g_on vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.38p ad=0.38p ps=4.38u pd=4.38u ; as xm_leg2
 xm_ref_in ref_in g_on ref_a vss sg13_hv_nmos w=200u l=0.45u ng=20 as=38p ad=38p ps=27.6u pd=27.6u ; equal to xm_rep_in at the same source level
-xr_upper_a ref_a ref_u vss rppd w=18.675u l=19u b=0 ; half of the 536 ohm upper arm, which brings the arm to 2 kohm
-xr_upper_b ref_u ref_b vss rppd w=18.675u l=19u b=0 ; second half
+xr_upper_a ref_a ref_u vss rppd w=18.725u l=19u b=0 ; half of the 535 ohm upper arm, which brings the arm to 2 kohm
+xr_upper_b ref_u ref_b vss rppd w=18.725u l=19u b=0 ; second half
 xm_ref_mid ref_b g_on ref_tap vss sg13_hv_nmos w=50u l=0.45u ng=5 as=9.5p ad=9.5p ps=21.9u pd=21.9u ; equal to xm_rep_out at the same source level
-* The lower arm sets ref_tap midway between rep_tap at codes 3 and 4, so that the search rounds to the
-* code at which the 8 dB state is 8.00 dB at 5.5 GHz.
-xr_lower_a ref_tap ref_l vss rppd w=24.395u l=19u b=0 ; half of the 411 ohm lower arm
-xr_lower_b ref_l vss vss rppd w=24.395u l=19u b=0 ; second half
+* The lower arm sets ref_tap midway between rep_tap at codes 2 and 3 at tt, so that the search picks the
+* code best at RF at tt. The best code moves with the rppd sheet, which no ratio here can see, by one code
+* to either side over the corners, and the pick sits in the middle of that spread.
+xr_lower_a ref_tap ref_l vss rppd w=24.305u l=19u b=0 ; half of the 413 ohm lower arm
+xr_lower_b ref_l vss vss rppd w=24.305u l=19u b=0 ; second half
 
 * SWITCH GATES
 * The replica switches are always on, and the power switch gates the current.

@@ -187,9 +187,9 @@ uses it. The schematic alone no longer meets the RF rows, since it has none of t
 Results
 -------
 
-The sparam bench with the core as a leaf cell on its extracted netlist (a trial copy of the models
-configuration under ``build/``, ``signoff sim ... sparam``) and the refloss row of ``signoff run
-signoff/core.toml`` gave:
+The sparam bench on the extracted core, with its fingers merged and the divider set for a pick of 2
+(`signoff sim signoff/shimstep.toml sparam --corner tt` and `--corner ss_hot,ff_cold,ss_cold`, 2026-12-23),
+gave:
 
 .. list-table::
    :header-rows: 1
@@ -201,55 +201,47 @@ signoff/core.toml`` gave:
      - ff_cold
      - ss_cold
      - limit
-   * - reference loss at 6 GHz (dB), sparam
-     - 6.78
-     - 8.68
-     - 5.83
-     - 6.22
-     - 10 max
-   * - reference loss at 6 GHz (dB), refloss
-     - 6.78
-     - 8.68
-     - 5.83
-     -
+   * - reference loss at 6 GHz (dB)
+     - 6.89
+     - 8.69
+     - 5.87
+     - 6.29
      - 10 max
    * - return loss (dB)
-     - 19.5
-     - 22.3
+     - 19.2
+     - 22.0
      - 17.9
-     - 17.8
+     - 17.2
      - 10 min
    * - RMS amplitude error (dB)
-     - 0.239
-     - 0.223
-     - 0.437
-     - 0.320
+     - 0.198
+     - 0.245
+     - 0.394
+     - 0.397
      - 0.4 max
    * - RMS phase error (deg)
-     - 1.59
-     - 3.18
-     - 2.15
-     - 1.60
+     - 1.95
+     - 3.66
+     - 1.40
+     - 2.32
      - 6 max
    * - DC pick, best code at RF
-     - 3, 3
-     - 3, 3
-     - 3, 2
-     - 3, 4
+     - 2, 2
+     - 2, 3
+     - 2, 1
+     - 2, 3
      - 1 LSB apart
 
-At tt the 8 and 16 dB bits are now 0.298 and 0.301 dB light at code 0 and 5.5 GHz, and within 0.01 dB of their
-steps at code 3. The amplitude error row takes the worst of the pick and one code either side. At the pick
-alone it is 0.088 dB over the 64 states. Code 4 puts the 0.8 dB leg alone beside both large bits where code 3
-has 0.64 dB, and that gives most of the 0.239 dB.
-
-The best code moves with the rppd sheet, which the replica cannot see (Design failures, "Calibration blind to the
-rppd sheet"). ff_cold holds bcs resistors, and there the amplitude row is missed, with 0.437 dB against 0.509 dB
-on the schematic before this setting. At ff_cold and VDDH 3.0 V the best code is 1 against the pick of 3.
+The amplitude error row takes the worst of the pick and one code either side. At the pick alone it is 0.095 dB
+over the 64 states at tt. The best code moves with the rppd sheet, which the replica cannot see (Design
+failures, "Calibration blind to the rppd sheet"), from 1 at ff_cold, which holds bcs resistors, to 3 at ss_hot
+and ss_cold. With the pick in the middle, the code two away from the best sets the row at ff_cold and ss_cold,
+with 0.006 and 0.003 dB of margin.
 
 The phase error is largest at ss_hot, where the switches' higher on-resistance lags the through paths more. At
-code 3 the 2 dB state moves from -0.6 and -0.4 deg at tt (5 and 6 GHz) to +1.1 and +1.9 deg, and the 4 dB state
-from -0.5 and -0.7 deg to +0.2 and +0.6 deg, which adds to the shunt bits' lead.
+code 3, the pick before the divider moved, the 2 dB state moved from -0.6 and -0.4 deg at tt (5 and 6 GHz) to
++1.1 and +1.9 deg, and the 4 dB state from -0.5 and -0.7 deg to +0.2 and +0.6 deg, which adds to the shunt
+bits' lead.
 
 The schematic alone at tt (the same bench with the core on ``cir/core.sp``) gives 6.43 dB of reference loss,
 15.9 dB of return loss, 0.618 dB of RMS amplitude error, 9.84 deg of RMS phase error and a best code of 1.

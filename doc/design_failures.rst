@@ -50,8 +50,8 @@ over tt, ss and ff, the three resistor corners, -40, 27 and 125 C and VDDH 3.0, 
 an operating point of cir/replica.sp at that condition) puts the tap crossing between codes 3.45 and 3.61, so
 the pick is 3 everywhere. The first design spanned 3.27 to 4.20 over the same grid.
 
-Calibration blind to the rppd sheet (open)
-------------------------------------------
+Calibration blind to the rppd sheet
+-----------------------------------
 
 With the replica fixed at code 3, sparam on the extracted core gives these best codes and RMS amplitude errors,
 the latter the worst of the pick and one code either side. The first two columns are from the core with each
@@ -105,9 +105,55 @@ their series arms, the large bits 0.1 dB heavy at code 0, and the comp legs 11% 
 nothing but rppd ratios and switches, and a change of sheet is to it the same as a change of switch resistance,
 which it must cancel to stay off VDDH and temperature. No ratio on the chip carries the 50 ohm, so the
 calibration cannot follow the sheet. The rms_amplitude_error row is missed at ff_cold and at every bcs
-condition. This is the first recorded attempt on that row with the replica tracking by construction. Lowering
-the line's own sheet sensitivity (a smaller share of switch resistance in the T-bits' series arms, with wider
-switches and a new line) is the next.
+condition. This is the first recorded attempt on that row with the replica tracking by construction.
+
+The second attempt keeps the line and moves the pick. The replica had put ref_tap midway between rep_tap at
+codes 3 and 4, the code at which the 8 dB state alone was 8.00 dB, while the code best at RF over the states
+that use the comp legs was 2 at tt. The best code sits one code either side of that over the corners (1 at
+ff_cold, 3 at ss_hot and ss_cold), so a pick at the typical best code leaves every corner within one code. The
+always-on leg on ref_in now loads it as the copy legs load rep_in midway between codes 2 and 3 (17.4 kohm in
+place of 13.3 kohm), and the lower arm is 413 ohm in place of 411 ohm, the upper arm 535 ohm, so that the arm
+stays at 2 kohm. At tt on the extracted core, rep_tap is then 3.3 mV over ref_tap at code 2 and 3.0 mV under it
+at code 3, a crossing at 2.52, and the pick is 2 at every corner and supply end. The line is unchanged.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Best code
+     - Pick
+     - RMS error (dB)
+   * - tt
+     - 2
+     - 2
+     - 0.198
+   * - ss_hot
+     - 3
+     - 2
+     - 0.245
+   * - ff_cold
+     - 1
+     - 2
+     - 0.394
+   * - ss_cold
+     - 3
+     - 2
+     - 0.397
+   * - ff_cold at VDDH 3.0 V
+     - 1
+     - 2
+     - 0.395
+   * - ss_cold at VDDH 3.0 V
+     - 3
+     - 2
+     - 0.381
+
+These are `signoff sim signoff/shimstep.toml sparam --corner tt` and `--corner ss_hot,ff_cold,ss_cold` on the
+extracted core, 2026-12-23. rms_amplitude_error, pick_offset and pick_offset_low_supply are met at every
+corner, but with 0.003 to 0.006 dB of margin at ff_cold and ss_cold, where the row's worst of the pick and
+one code either side is the code two away from the best. The sheet still moves the best code, and a process
+whose sheet spreads wider than the kit's corners would miss. A line with less sheet sensitivity (a smaller
+share of switch resistance in the small bits) would add margin.
 
 DC pick one code above the search
 ---------------------------------
@@ -301,8 +347,25 @@ too, and por at tt at 11.86 us on the trigger's upper node in the 1 us dip case,
 change of step, integration method or wire load has moved these stops to other samples and corners without
 removing them, and no setting is yet known that rules them out; the rows they leave without a figure are on the
 pending list with this cause. A stopped deck run again by hand stopped at the same time, but the next
-clean-clone CI run, of 47e833c with the same circuit and benches, carried cal sample 18 through: these stops are
-not repeatable from one CI run to the next.
+clean-clone CI run, of 47e833c with the same circuit and benches, carried cal sample 18 through.
+
+The difference between those two runs is the extracted netlist. Two clean builds of the same layout give
+Magic's capacitors in a different order each time, though the same set of them (`make layout` twice in two
+clones, compared with every capacitor's nets put in name order). The matrix order then differs, the
+round-off differs, and the stops land on other runs. We made two changes:
+
+- layout/extract.py writes the capacitors sorted by their nets and value and numbers them afresh, so two
+  builds of one layout give the same netlist byte for byte (two clean builds compared by checksum).
+  A stop found in one run is then found again in every clean build on this machine.
+- A transient that stops on "Timestep too small" is run once more with tighter steps, and the bench
+  prints both runs: cal's transient with steps of at most 4 ns instead of 5 ns, its pick deck 16 ns
+  instead of 20 ns, the chip run 8 ns instead of 10 ns, and the reset decks with a relative tolerance of
+  5e-5 instead of 1e-4. A deck that stops twice fails the bench. Lowering trtol did nothing here, because
+  ngspice sets it to 1 for every deck that holds the co-simulated controller.
+
+The three stopped decks of the CI run of ac136c8 were run again by hand from that run's folders with the
+retry settings. cal sample 18 went to its end in 89 s, and the reset's fast deck at tt in 199 s. The result
+of the chip run at ss_cold is given in the next paragraph.
 
 Fingers extracted as separate transistors
 -----------------------------------------

@@ -196,8 +196,8 @@ fix and its test or run.
      - serious
      - The tail turns on while the inputs are sampled, with the drains and outputs clamped, the switches open 19
        to 39 ns later on a 0.2 ns edge into 1.8 pF input capacitors, and the hold capacitors are 3.8 pF. The
-       decision is read at the end of the evaluation. The replica puts ref_tap midway between codes 3 and 4, so
-       the deciding trials see +4.7 and -4.8 mV at tt.
+       decision is read at the end of the evaluation. The replica puts ref_tap midway between codes 2 and 3, so
+       the deciding trials see +3.29 and -2.95 mV at tt (cal at tt, 2026-12-23).
      - cmpoffset clocked as the controller clocks it, reading the held difference where the latch starts to
        regenerate (hold gain 0.95, held error -0.006 mV at tt, offset sigma 0.85 mV over 30 samples), cal
        printing the input and held difference of each trial, tests/test_offset.py and tests/test_cal.py
@@ -207,9 +207,9 @@ fix and its test or run.
      - serious
      - Both replica arms are 2 kohm with equal switches at equal DC levels, the rhigh trim is gone, and an always-on
        leg loads the reference arm's input as the copy legs load the other. The tap crossing stays between codes
-       3.45 and 3.61 over 81 process, resistor, temperature and VDDH conditions. The line's best code still moves
-       about two codes with 10% of rppd sheet, which no on-chip ratio can see, so rms_amplitude_error is missed at
-       the bcs conditions (doc note "Calibration blind to the rppd sheet").
+       3.45 and 3.61 over 81 process, resistor, temperature and VDDH conditions (before the divider was moved
+       one code down, see row 21). The line's best code still moves about two codes with 10% of rppd sheet,
+       which no on-chip ratio can see (doc note "Calibration blind to the rppd sheet").
      - pick_offset, pick_offset_low_supply and pick_offset_high_supply (sparam at every corner and at VDDH 3.0 and 3.6 V),
        rms_amplitude_error_slow_cold_low_supply, sparam printing the best code's score on the comp states and on
        all 64 states
@@ -281,8 +281,9 @@ process, resistor, temperature and VDDH conditions and 60 mismatch samples.
        proposed a tracking element biased like a line switch, fitted to the corners.
      - serious
      - Not taken. The best code follows the rppd sheet against the 50 ohm ports, and a line-biased switch in the
-       replica moves with transistor corner and temperature as much as with sheet, the wrong way at ff_cold. The
-       miss stays open on the pending list as the first recorded attempt.
+       replica moves with transistor corner and temperature as much as with sheet, the wrong way at ff_cold.
+       The divider now puts the pick at the code best at RF at tt (2), the middle of the spread from 1 at
+       ff_cold to 3 at ss_hot and ss_cold, and the rows are met with 0.003 dB of margin at ss_cold.
      - pick_offset, pick_offset_low_supply, pick_offset_high_supply, rms_amplitude_error at every corner
    * - 22
      - The rppd contacts (3.5 ohm an end at 10 um) were 1.4% of each 1 kohm arm but 3.5% of the 396 ohm lower arm,
@@ -295,13 +296,13 @@ process, resistor, temperature and VDDH conditions and 60 mismatch samples.
      - The comp legs load rep_in, so the first switches sat 50 mV apart at code 3, worth 0.3 codes at ss, 125 C
        and VDDH 3.0 V.
      - minor
-     - Both first switches are 200 um, and an always-on 13.3 kohm leg loads ref_in as the copy legs do midway
-       between codes 3 and 4.
+     - Both first switches are 200 um, and an always-on 17.4 kohm leg loads ref_in as the copy legs do midway
+       between codes 2 and 3.
      - the 81-condition sweep of the replica alone
    * - 24
      - At tt the crossing was 3.63, not the 3.50 intended.
      - minor
-     - The lower arm was set again. The crossing is 3.49 at tt.
+     - The lower arm was set again. The crossing is 2.53 at tt, now that the pick is 2 (row 21).
      - cal at tt (crossing_lsb)
 
 The reviewer found no fault in the switches' headroom, the power switch's drop, the comparator's input range,

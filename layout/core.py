@@ -539,8 +539,8 @@ PAIRS = [  # name, width, net at the head of the lower half, net at the head of 
     ("shunt", 10.085, "vss", "rep_c"),
     ("ser_out", 26.225, "rep_b", "rep_c"),
     ("load", 10.015, "rep_tap", "vss"),
-    ("upper", 18.675, "ref_a", "ref_b"),
-    ("lower", 24.395, "vss", "ref_tap"),
+    ("upper", 18.725, "ref_a", "ref_b"),
+    ("lower", 24.305, "vss", "ref_tap"),
     ("src_ref", 10.015, "ref_in", "supply"),
 ]
 ROWS = (15.5, 44.3)  # bottom of the lower and upper row of halves
@@ -627,7 +627,7 @@ def comp_copy(x, rep_in, ref_in, straps):
     rep_drop = min(rep_in.a) + 1.0
     ref_drop = min(ref_in.a) + 1.0
     legs = [(rep_drop, 89.84, 0.5, "t5"), (rep_drop, 38.17, 1.0, "t6"), (rep_drop, 17.93, 2.0, "t7"),
-            (ref_drop, 24.25, 2.0, None)]
+            (ref_drop, 32.2, 2.0, None)]
     ground = x + 175.0
     lowest = 0.0
     for index, (drop, length, width, line) in enumerate(legs):

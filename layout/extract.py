@@ -189,6 +189,33 @@ def merge_fingers(lines):
     return merged
 
 
+def sort_capacitors(lines):
+    """Magic writes the same capacitances in an order that changes from one run to the next, and a
+    different order of the matrix moves where ngspice's step control gives up. Each capacitor is
+    written with its two nets in name order, all are sorted and then renumbered, so one layout
+    always gives the same netlist."""
+    others, capacitors = [], []
+    for line in lines:
+        fields = line.split("$")[0].split()
+        if line[:1] != "C":
+            others.append(line)
+            continue
+        if len(fields) != 4:
+            raise SystemExit(f"extract: unexpected capacitor record: {line[:120]}")
+        first, second = sorted(fields[1:3])
+        capacitors.append((first, second, _farads(fields[3]), fields[3]))
+    capacitors.sort()
+    return others + [f"C{index} {first} {second} {value}"
+                     for index, (first, second, _, value) in enumerate(capacitors)]
+
+
+def _farads(text):
+    match = re.fullmatch(r"([0-9.eE+-]+)([afp]?)", text)
+    if not match:
+        raise SystemExit(f"extract: unreadable capacitance {text}")
+    return float(match.group(1)) * {"": 1.0, "f": 1e-15, "a": 1e-18, "p": 1e-12}[match.group(2)]
+
+
 def assemble(magic_text, found, ports, bodies):
     """Magic's devices and capacitances, in the schematic's port order, with one isolbox for each well."""
     body = magic_text.replace("\n+", " ")
@@ -202,7 +229,8 @@ def assemble(magic_text, found, ports, bodies):
         raise SystemExit(f"extract: ports without a label in the layout: {' '.join(missing)}")
     lines = body[header.end():].split("\n")
     end = next(index for index, line in enumerate(lines) if line.lower().startswith(".ends"))
-    devices = merge_fingers(spread([line for line in lines[:end] if line.strip() and not line.startswith("*")], bodies))
+    devices = sort_capacitors(merge_fingers(spread([line for line in lines[:end]
+                                                    if line.strip() and not line.startswith("*")], bodies)))
     used = {net for line in devices if line[:1] in "Xx" for net in line.split()[1:] if "=" not in net}
     floating = {net for line in devices if line[:1] == "C" for net in line.split()[1:3]} - used - set(order)
     if floating:

@@ -6,7 +6,7 @@ from .spice import ROOT, SimulationError, command, environment, folder, include,
 
 POINTS = 21
 START, STOP = 5e9, 6e9
-NOMINAL_CODE = 3
+NOMINAL_CODE = 2  # code that the replica picks at tt, loaded when no calibration has run
 REPORTED = {16: 32, 8: 16, 24: 48}
 REPORT_FREQUENCIES = {"5g": 5e9, "5p5g": 5.5e9, "6g": 6e9}
 GATES = ("g_thru16 g_pad16 g_thru8 g_pad8 g_thru4 g_pad4 g_thru2 g_pad2 g_shunt1 g_shunt05 "

@@ -1,4 +1,5 @@
-"""Merging of the fingers that Magic extracts as separate transistors (layout/extract.py)."""
+"""Merging of the fingers that Magic extracts as separate transistors, and the order of the capacitors
+(layout/extract.py)."""
 
 import importlib.util
 from pathlib import Path
@@ -55,3 +56,20 @@ def test_a_device_with_unexpected_parameters_is_left_as_it_is():
 def test_an_unreadable_value_fails():
     with pytest.raises(SystemExit):
         extract.merge_fingers([finger("X0", "d", "s", ad="1.9q")])
+
+
+# CAPACITOR ORDER
+
+def test_capacitors_in_any_order_give_the_same_netlist():
+    lines = [finger("X0", "d", "s"), "C7 b a 2f", "C2 a c 1.5e-17 $ **FLOATING", "C9 a b 1f", "C1_0 c a 3e-18"]
+    first = extract.sort_capacitors(lines)
+    second = extract.sort_capacitors([lines[0], *reversed(lines[1:])])
+    assert first == second
+    assert first == [lines[0], "C0 a b 1f", "C1 a b 2f", "C2 a c 3e-18", "C3 a c 1.5e-17"]
+
+
+def test_a_garbled_capacitor_fails():
+    with pytest.raises(SystemExit):
+        extract.sort_capacitors(["C0 a b"])
+    with pytest.raises(SystemExit):
+        extract.sort_capacitors(["C0 a b 2x"])
