@@ -27,6 +27,46 @@ xmn_sense hold tap vss vss sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=
 xr_hold vddl hold vss rhigh w=0.5u l=40u b=9 ; 1.2 Mohm, 1 uA from VDDL once VDDH is up
 xmn_hold node hold vss vss sg13_hv_nmos w=1u l=0.6u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; sinks far more than the 0.5 uA of xr_delay
 
+* RAMP-END DETECTOR
+* A sense threshold under each supply's minimum is crossed long before 90% of a supply that ends at the top
+* of its range, so reset is also held while either supply still rises at a 1 ms ramp's rate. A MIM turns
+* each supply's slope into a current into a diode, and the mirrors pull the comparator node ramp against
+* xr_ramp while they sink more than it gives; ramp_n then holds rst_n low at the output. After the ramp the
+* diode's current decays as 1/t from its slope level, which takes 10 to 30 us over the corners to fall below
+* xr_ramp's share, so ramp_n acts on the output and not on the RC node, whose 6 to 15 us would come on top.
+* On a 1 ms VDDL ramp xr_ramp's current grows with VDDL, so at ff_cold, where the ratio of MIM to resistor is
+* smallest, the mirror falls below it at 93% of the ramp; at the ss corners it holds 25 to 30 us past the end.
+xc_slope_l1 vddl slope_l cap_cmim w=58u l=58u ; 5 pF, with xc_slope_l2 10.8 nA on a 1 ms ramp to 1.08 V
+xc_slope_l2 vddl slope_l cap_cmim w=58u l=58u ; 5 pF, two as the kit's MIM stops at 8 pF
+xmn_diode_l slope_l slope_l vss vss sg13_hv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; hv for a leak of pA at 125 C
+xmn_mirror_l pull slope_l vss vss sg13_hv_nmos w=46u l=2u as=15.64p ad=15.64p ps=92.68u pd=92.68u ; 92 times the diode, 1 uA on a 1 ms ramp
+xc_slope_h vddh slope_h cap_cmim w=52u l=52u ; 4 pF, 12 nA on a 1 ms ramp to 3.0 V
+xmn_diode_h slope_h slope_h vss vss sg13_hv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; as xmn_diode_l
+xmn_mirror_h pull slope_h vss vss sg13_hv_nmos w=56u l=2u as=19.04p ad=19.04p ps=112.68u pd=112.68u ; 112 times the diode, as xmn_mirror_l
+* The mirrors reach ramp only while reset is asserted, so that supply ripple in use cannot reset the chip.
+xmn_enable ramp armed pull vss sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; on from armed at VDDL
+* xr_ramp is three quarters rhigh and a quarter p+ poly: rhigh rises 1.7 times from ff_cold to ss_cold, p+
+* poly less cold but more hot, and the mix evens the hold past the ramp's end at ss_hot and ss_cold.
+xr_ramp_h vddl rmid vss rhigh w=0.5u l=22.5u b=9 ; 750 kohm, with xr_ramp_p about 0.8 uA at the inverter threshold
+xr_ramp_p rmid ramp vss rppd w=0.5u l=49u b=9 ; 250 kohm
+* xmp_snap adds a tenth to xr_ramp's current once ramp_n falls, so that ramp, which drifts at some mV/us as
+* the diode current decays, crosses the inverter's threshold at once and rst_n gets a clean edge.
+xmp_snap snap ramp_n vddl vddl sg13_lv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; switch for xr_snap
+xr_snap snap ramp vss rhigh w=0.5u l=60u b=49 ; 10 Mohm, about 0.08 uA
+xmp_ramp ramp_n ramp vddl vddl sg13_lv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; long, for a small crowbar on a slow input
+xmn_ramp_n ramp_n ramp vss vss sg13_lv_nmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; as xmp_ramp
+
+* FAST-RAMP KILL
+* After a fast ramp the diodes would decay from far above their slow-ramp level and hold the node for tens of
+* microseconds. xr_fast turns a slope above some 20 mV/us into a gate voltage, and the kill devices keep
+* both diodes empty through such a ramp, so that the 1 and 10 us ramps and the dips release on the RC delay.
+xc_fast_l vddl fast cap_cmim w=45u l=45u ; 3 pF, 40 us with xc_fast_h and xr_fast
+xc_fast_h vddh fast cap_cmim w=26u l=26u ; 1 pF, a third of xc_fast_l for VDDH's three times steeper ramps
+xr_fast fast vss vss rhigh w=0.5u l=60u b=49 ; 10 Mohm, 70 mV on the 1 ms ramps, 0.7 V at the end of a 10 us ramp
+xmn_clamp fast vss vss vss sg13_hv_nmos w=0.5u l=0.6u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; holds fast above -0.5 V in a dip
+xmn_kill_l slope_l fast vss vss sg13_hv_nmos w=20u l=0.6u as=6.8p ad=6.8p ps=40.68u pd=40.68u ; sinks a 10 us ramp's 1 uA from 0.6 V up, hv for sub-nA at 125 C
+xmn_kill_h slope_h fast vss vss sg13_hv_nmos w=10u l=0.6u as=3.4p ad=3.4p ps=20.68u pd=20.68u ; as xmn_kill_l for 4 pF
+
 * SCHMITT TRIGGER
 xmp_s1 upper node vddl vddl sg13_lv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; L 0.5 slows the crowbar on a slow input
 xmp_s2 trig node upper vddl sg13_lv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; as xmp_s1
@@ -39,14 +79,31 @@ xmn_sf lower trig vddl vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68
 xc_wake vddl trig cap_cmim w=7u l=7u ; 74 fF, ten times the node's own load
 
 * OUTPUT
+* rst_n is the NOR of the trigger and the ramp-end detector, and armed, its inverse, enables the detector.
 xmn_out rst_n trig vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; two flip-flop inputs
-xmp_out rst_n trig vddl vddl sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; rise matched to the fall
+xmn_out_ramp rst_n ramp_n vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; as xmn_out
+xmp_out rst_n trig stack vddl sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; two in series, each twice the width for the rise
+xmp_out_ramp stack ramp_n vddl vddl sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; as xmp_out
+xmn_arm armed rst_n vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; drives one gate
+xmp_arm armed rst_n vddl vddl sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; as xmn_arm
 
 * WIRE LOADS
 cw_node node vss 5f ; wire estimate
 cw_hold hold vss 2f ; wire estimate
+cw_tap tap vss 2f ; wire estimate
+cw_trig trig vss 1f ; wire estimate, beside xc_wake
 cw_late late vss 2f ; wire estimate
 cw_upper upper vss 1f ; wire estimate, which also stops ngspice losing its step as the trigger flips at ss_cold
 cw_lower lower vss 1f ; wire estimate
+cw_slope_l slope_l vss 5f ; wire estimate
+cw_slope_h slope_h vss 5f ; wire estimate
+cw_pull pull vss 3f ; wire estimate
+cw_ramp ramp vss 2f ; wire estimate
+cw_ramp_n ramp_n vss 2f ; wire estimate
+cw_fast fast vss 2f ; wire estimate
+cw_snap snap vss 1f ; wire estimate
+cw_rmid rmid vss 1f ; wire estimate
+cw_stack stack vss 1f ; wire estimate
+cw_armed armed vss 2f ; wire estimate
 
 .ends por

@@ -49,86 +49,89 @@ The make target's commands are
 Status
 ------
 
-The whole target has not yet run to its end. On 2026-12-22 its first command was started without sparam
-(``signoff sim benches/crossings.toml por cmpoffset levelshift cal --corner ... -j 3``) at the lowest
-priority beside the clean-clone CI run, and was stopped after about two hours, when it had finished only one
-bench. What it gave, all with the extracted core:
+The whole target ran on 2026-12-23 on commit 2cfdbe0 with the reset of the next commit, its first command
+split in two so that the reset's runs came after its ramp-end detector:
+``signoff sim benches/crossings.toml sparam cal levelshift cmpoffset --corner ss_cold_3v0,ff_hot_low,ss_bcs,ff_wcs
+--samples 0 -j 3`` and the same with ``por`` alone, then the sheet command. The core is extracted with its
+fingers merged and the divider set for a pick of 2. The other blocks are on the schematic.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
-     - Corner
-     - Result
-   * - cal
-     - ff_hot_low
-     - code 3 against a DC pick of 3, crossing at code 3.56, tap_difference_mv 0.076, calibration 1.79 us
-       after reset release: met
-   * - cal
-     - ss_bcs
-     - with KLU: ngspice stopped at 10.9 us, "Timestep too small", on the p-well diode of the first isolbox
-       (xwell0), as the chip bench at ff_cold did in the CI run (design failure note "Transient stopped on an
-       isolbox diode"). Run again without KLU on commit 3c14f16: code 3 against a DC pick of 3, crossing 3.50,
-       tap_difference_mv 0.114, deciding trials held at +4.02 and -4.06 mV, 1.76 us: met
-   * - cal
      - ss_cold_3v0
-     - first run over the time-out while starved of processor time. Run again on commit 3c14f16: code 3
-       against a DC pick of 3, crossing 3.47, tap_difference_mv 0.117, 1.76 us: met
-   * - cal
+     - ff_hot_low
+     - ss_bcs
      - ff_wcs
-     - not finished: over the bench's time-out while starved of processor time, no figure
-   * - cmpoffset, levelshift
-     - all four
-     - not finished, no figure
-
-The reruns on commit 3c14f16 were ``signoff sim benches/crossings.toml cal --corner ss_bcs,ss_cold_3v0
---samples 0 -j 2`` (extracted core) and, for por alone at the four crossings,
-``signoff sim benches/crossings.toml por --corner ss_cold_3v0,ff_hot_low,ss_bcs,ff_wcs --samples 0 -j 4``
-(schematic):
+   * - sparam, pick and best code at RF
+     - 2, 3
+     - **2, 0**
+     - 2, 1
+     - 2, 3
+   * - sparam, RMS amplitude error (dB, 0.4 max)
+     - 0.381
+     - **0.429**
+     - 0.398
+     - 0.314
+   * - sparam, RMS phase error (deg, 6 max)
+     - 2.42
+     - 2.06
+     - 1.28
+     - 2.88
+   * - sparam, return loss (dB, 10 min)
+     - 17.5
+     - 22.1
+     - 18.8
+     - 19.5
+   * - sparam, reference loss at 6 GHz (dB, 10 max)
+     - 6.50
+     - 7.95
+     - 6.43
+     - 7.54
+   * - cal, code against the DC pick, crossing, time after release
+     - 2, 2, 2.49, 1.80 us
+     - 2, 2, 2.62, 1.80 us
+     - 2, 2, 2.53, 1.80 us
+     - 2, 2, 2.54, 1.80 us
+   * - cal, deciding trials held (mV)
+     - +2.71, -2.77
+     - +3.26, -1.79
+     - +2.81, -2.49
+     - +3.49, -2.98
+   * - levelshift, failures and settling (ns, 50 max at ss_cold)
+     - 0, 40.4
+     - 0, 22.2
+     - 0, 26.9
+     - 0, 31.4
+   * - cmpoffset, offset and hold gain (nominal draw)
+     - 0.099 mV, 0.963
+     - -0.102 mV, 0.938
+     - 0.099 mV, 0.953
+     - 0.098 mV, 0.950
+POR_ROWS
+Bold figures miss their row. At ff_hot_low, fast transistors at 125 C with bcs resistors, the best code is 0
+and the pick 2, so pick_offset and rms_amplitude_error are missed there. The pick follows the switches and the
+best code the rppd sheet (Design failures, "Calibration blind to the rppd sheet"), and at this crossing the
+two move apart by two codes. The sheet command gave, with typical transistors:
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - hold_fast_ramps_and_dips_us
-     - hold_us (1 ms ramps included)
-     - release_margin_v
-     - missed_resets, overlap_ns, safe_state_errors
-   * - ss_cold_3v0
-     - 16.29
-     - -36.85 (missed)
-     - 0.093
-     - 0, 0, 0
-   * - ff_hot_low
-     - 3.30
-     - -234.95 (missed)
-     - 0.132
-     - 0, 0, 0
-   * - ss_bcs
-     - 8.05
-     - -45.36 (missed)
-     - 0.087
-     - 0, 0, 0
-   * - ff_wcs
-     - 7.76
-     - -339.17 (missed)
-     - 0.138
-     - 0, 0, 0
+     - Pick, best code
+     - RMS amplitude error (dB)
+   * - tt_bcs
+     - 2, 1
+     - **0.401**
+   * - tt_bcs at VDDH 3.0 V
+     - **2, 0**
+     - **0.405**
+   * - tt_wcs
+     - 2, 3
+     - 0.353
+   * - tt_wcs at VDDH 3.0 V
+     - 2, 3
+     - 0.340
 
-The fast ramps and dips hold at every crossing, and the detector keeps 0.087 V or more over the level from which
-a shifter switches, the least at ss with bcs resistors (review row 27 expected ss, -40 C, VDDH 3.0 V). The
-1 ms ramps miss at every crossing, as at the corners (power_on_reset on the pending list).
-
-An earlier partial run of the first command, in the session before, gave sparam at ff_hot_low an RMS amplitude
-error of 0.556 dB with a best code of 0 against the pick 3 (missed, the bcs sheet as in the open note
-"Calibration blind to the rppd sheet"), and at ff_wcs 0.201 dB (met). Its run folders were not kept, so those
-two figures cannot be traced to a run folder, and the runs are to be made again. cmpoffset at ss_cold with
-VDDH 3.0 V (hold gain 0.963) is recorded in the design failure note "Comparator held difference".
-
-All the cal runs above were made on the core with each gate finger extracted as a transistor of its own,
-before the fingers were merged (design failure note "Fingers extracted as separate transistors"), and with
-the clock running through reset. The por runs were made on the single deck that the bench used then; the
-reset's circuit is the same but for 1 fF of wire estimate on each inner node of its trigger. None has been
-run again since.
-
-The crossings item stays on the pending list until the whole target has run and each figure is recorded here.
+The rppd sheet alone moves the best code from 1 to 3, and with VDDH 3.0 V from 0 to 3. The four CI corners meet
+the rows, the bcs conditions outside them do not, and these misses are on the pending list.

@@ -275,8 +275,8 @@ At ss_cold the 1 us dip still gave -0.40 us, because the PMOS fades into weak in
 VDDH while VDDL is absent. por then held reset for 8.1 us at tt, 9.3 us at ss_hot, 5.5 us at ff_cold and 15.2 us at
 ss_cold, the dips included, in the first landing. The planted fault por_no_discharge takes this NMOS out again.
 
-Reset released early on a 1 ms ramp (open)
-------------------------------------------
+Reset released early on a 1 ms ramp
+-----------------------------------
 
 With a detector that follows the level from which a shifter switches, a VDDH sense that trips at 2.16 to
 2.73 V, and the 10 us RC delay after both, por holds reset through every 1 and 10 us ramp and every dip at all
@@ -285,9 +285,26 @@ four corners (5.9 to 14.9 us after the later supply reaches 90%). On the 1 ms ra
 `signoff sim signoff/shimstep.toml por --corner NAME`, schematic). Each sense threshold must stay under its
 supply's minimum, 1.08 or 3.0 V, while 90% of a supply that ends at 1.32 or 3.6 V is 1.19 or 3.24 V, and on a
 1 ms ramp the supply takes 140 to 300 us to cover that gap, thirty times the RC delay. No threshold alone can
-hold reset there. This is the first recorded attempt on power_on_reset. The next is a ramp-end detector: the
-node stays low while VDDL and VDDH still rise faster than a set rate, measured against an RC copy of each
-supply with a time constant of some tens of microseconds.
+hold reset there. This was the first recorded attempt on power_on_reset.
+
+The second attempt adds a ramp-end detector. A MIM from each supply drives a hv diode, 10 pF from VDDL and
+4 pF from VDDH, which gives about 11 nA on a 1 ms ramp. The diodes are mirrored 92 and 112 times onto a node
+that 750 kohm of rhigh and 250 kohm of rppd pull up, and an inverter on that node holds rst_n low while either
+supply still rises at a 1 ms ramp's rate. rst_n is now the NOR of the Schmitt trigger and the detector, and
+the mirrors reach the node only while reset is asserted, so supply ripple in use cannot reset the chip. A
+diode's current decays as 1/t after the ramp ends, with n*Vt over the slope giving 25 to 47 us. A first cut
+that sank the mirror on the RC node therefore held reset past the end of the 1.25 ms slow deck at ss_hot and
+ss_cold, and the detector now acts at the output instead, where the RC's delay does not add to the tail. A
+slope sense of 3 pF and 1 pF into 10 Mohm keeps both diodes empty on ramps faster than about 20 mV/us, so the
+1 and 10 us ramps and the dips still release on the RC delay.
+
+With `signoff sim signoff/shimstep.toml por --corner NAME` (schematic) the row is met at all four corners.
+The 1 ms ramps hold 34.0 to 130.2 us past the later supply's 90%, the least at ff_cold with VDDL later,
+where the mirror falls under the resistor's current at 93% of the ramp. The 1 and 10 us ramps and the dips
+hold 5.93 to 17.09 us, within 0.005 us of the first design at ss_hot. The window is narrow on the slow
+side too. At ss_hot and ss_cold release comes 28 to 30 us after the ramps end, 10 us before the slow deck
+ends. At the ff_hot_low crossing reset is released 39.5 us before VDDL reaches 90%, so that crossing stays
+on the pending list (Crossings, "Status"). The detector adds about 12,100 um2 of MIM.
 
 Operating points slowed by the detector's hysteresis
 ----------------------------------------------------
@@ -306,7 +323,7 @@ Transient stopped on an isolbox diode
 
 With the KLU solver in the chip and cal decks, the clean-clone CI run's chip bench at ff_cold stopped at 17.5 us
 ("Timestep too small ... trouble with xdut.xline.xcore.xwell0.xdpwdnw", the p-well diode of the first drawn
-well), and cal at the ss_bcs crossing stopped the same way at 10.9 us; without KLU that cal run met (doc/crossings.rst). The same chip deck at ff_cold, run by
+well), and cal at the ss_bcs crossing stopped the same way at 10.9 us; without KLU that cal run met (Crossings). The same chip deck at ff_cold, run by
 hand from the CI run's folder, got past that point both without KLU and with KLU and Gear integration. KLU also
 made the run's memory grow faster (12.3 GB after 32 minutes against 7.8 GB without it). The chip and cal decks
 no longer use KLU; the line's operating-point decks keep it, where it gave the same S-parameters to 1e-11.
@@ -359,13 +376,14 @@ round-off differs, and the stops land on other runs. We made two changes:
   A stop found in one run is then found again in every clean build on this machine.
 - A transient that stops on "Timestep too small" is run once more with tighter steps, and the bench
   prints both runs: cal's transient with steps of at most 4 ns instead of 5 ns, its pick deck 16 ns
-  instead of 20 ns, the chip run 8 ns instead of 10 ns, and the reset decks with a relative tolerance of
-  5e-5 instead of 1e-4. A deck that stops twice fails the bench. Lowering trtol did nothing here, because
+  instead of 20 ns, the chip run with Gear integration in place of trapezoidal, and the reset decks with a
+  relative tolerance of 5e-5 instead of 1e-4. A deck that stops twice fails the bench. Lowering trtol did nothing here, because
   ngspice sets it to 1 for every deck that holds the co-simulated controller.
 
 The three stopped decks of the CI run of ac136c8 were run again by hand from that run's folders with the
-retry settings. cal sample 18 went to its end in 89 s, and the reset's fast deck at tt in 199 s. The result
-of the chip run at ss_cold is given in the next paragraph.
+retry settings. cal sample 18 went to its end in 89 s, and the reset's fast deck at tt in 199 s. The chip
+run at ss_cold stopped again at 27.1 us with steps of at most 8 ns, and went to its end in 28 minutes with
+Gear integration, which is why its second run changes the method and not the step.
 
 Fingers extracted as separate transistors
 -----------------------------------------

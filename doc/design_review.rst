@@ -82,7 +82,7 @@ the project now shows it. A later review of the plan added the last row.
      - minor
      - Run at that crossing outside CI.
      - make crossings, which runs each block's shortest bench at slow, cold and VDDH 3.0 V among the other
-       crossings (doc/crossings.rst)
+       crossings (recorded in Crossings)
    * - 12
      - With VDDL first and a 10 us VDDH ramp, a 2.0 V VDDH sense gives 0.72 us of hold, under the 0.2 us row if the
        sense comes out below 1.8 V.
@@ -345,4 +345,4 @@ bench was run on it. The reviewer worked the cases by hand and ran no bench.
      - minor
      - Run there among the crossings: the margin is 0.093 V at ss_cold_3v0, and the least, 0.087 V, at ss
        with bcs resistors.
-     - por at the four crossings (release_margin_v, doc/crossings.rst)
+     - por at the four crossings (release_margin_v, recorded in Crossings)

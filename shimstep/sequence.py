@@ -197,5 +197,5 @@ def netlist(schedule, where, stop, top="shimstep", options="", steady=False):
             "cready ready 0 5f", "ccode2 code2 0 5f", "ccode1 code1 0 5f", "ccode0 code0 0 5f", ""]
 
 
-def deck(schedule, where, stop, saves, options="", stop_when=None, top="shimstep", most_step=10e-9):
-    return "\n".join(netlist(schedule, where, stop, top, options) + control(saves, stop, stop_when, most_step=most_step))
+def deck(schedule, where, stop, saves, options="", stop_when=None, top="shimstep"):
+    return "\n".join(netlist(schedule, where, stop, top, options) + control(saves, stop, stop_when))
