@@ -25,11 +25,14 @@ READ_BEFORE = 2e-9  # taps and decisions are read this long before the strobe ed
 # through the ramps. The bench fails if reset is released within a clock period of the clock's start.
 CLOCK_START = 4e-6
 CLOCK_LEAD = 1e-6
-# ngspice can lose its step on the p-well diode of an isolated well while the well's nodes stand still
-# ("Timestep too small"). Where it happens moves with the step limit, the integration method and the order
-# of the extracted netlist. A run that stops is run once more with a smaller largest step.
+# ngspice lost its step on the p-well diode of an isolated well, with the well's nodes still, at 12.6 to 12.7 us,
+# during the search ("Timestep too small"): samples 10 and 16 at tt with trapezoidal integration, 16 also with
+# Gear, and 12 with a 1 Tohm shunt from every node, which carried 10 and 16 through. With steps of at most 5 ns
+# all three went to their end, with the same release, calibration time and held differences to 0.01 mV. Where
+# such a stop falls also moves with the order of the extracted netlist, which is now fixed.
 MOST_STEP = 5e-9
-RETRY_STEP = 4e-9
+# The pick deck of sample 21 at tt lost its step in the same way on an isolated well's n-well diode as reset
+# released, at 11.4 us; with Gear integration it went to its end, as with steps of at most 5 ns.
 PICK_METHOD = ".options method=gear"
 
 
@@ -58,11 +61,11 @@ def code_levels(bit, vdd):
     return "pwl(" + " ".join(f"{time:.6g} {level:.6g}" for time, level in points) + ")"
 
 
-def pick_deck(where, vdd, most_step=20e-9):
+def pick_deck(where, vdd):
     lines = netlist(schedule(clock_start=2 * PICK_STOP), where, PICK_STOP, TOP, options=PICK_METHOD)
     lines += ["* FORCING", "vforce_replica_off xdut.replica_off 0 dc 0"]
     lines += [f"vforce_comp{bit} xdut.comp{bit} 0 {code_levels(bit, vdd)}" for bit in range(3)]
-    lines += [".control", "save v(xdut.rep_tap) v(xdut.ref_tap) v(xdut.rst_n)", f"tran 1n {PICK_STOP:.6g} 0 {most_step:.3g}"]
+    lines += [".control", "save v(xdut.rep_tap) v(xdut.ref_tap) v(xdut.rst_n)", f"tran 1n {PICK_STOP:.6g} 0 20n"]
     for code in range(CODES):
         read = CODE_START + (code + 1) * CODE_STEP - 5e-9
         for side in ("rep", "ref"):
@@ -74,8 +77,7 @@ def pick_deck(where, vdd, most_step=20e-9):
 
 def same_draw_taps(where, vdd):
     """Both taps at every code, and the time at which reset is released, or None where it is not."""
-    text, _ = run(pick_deck(where, vdd), where, "pick", minutes=15,
-                  retry=(pick_deck(where, vdd, most_step=16e-9), "steps of at most 16 ns"))
+    text, _ = run(pick_deck(where, vdd), where, "pick", minutes=15)
     found = values(text, [f"{side}_tap_{code}" for code in range(CODES) for side in ("rep", "ref")])
     time, wave = read_named(where / "pick_reset.txt")
     try:
@@ -144,10 +146,9 @@ def main():
 
     # The run ends once ready is fully high, where the code pins have settled too.
     plan = schedule(clock_start(early_release))
-    stop_when = f"v(ready) > {0.95 * vdd:.4g}"
-    lines, retry = (netlist(plan, where, 40e-6, TOP) + control(NODES, 40e-6, stop_when=stop_when, most_step=step)
-                    for step in (MOST_STEP, RETRY_STEP))
-    run("\n".join(lines), where, "cal", minutes=30, retry=("\n".join(retry), "steps of at most 4 ns"))
+    lines = netlist(plan, where, 40e-6, TOP) + control(NODES, 40e-6, stop_when=f"v(ready) > {0.95 * vdd:.4g}",
+                                                        most_step=MOST_STEP)
+    run("\n".join(lines), where, "cal", minutes=30)
     time, wave = read_named(where / "waves.txt")
     release = crossing(time, wave["v(xdut.rst_n)"], vdd / 2)
     if release < plan.clock_start + PERIOD:

@@ -12,7 +12,6 @@ RAIL_SHARE = 0.1
 TAP_LIMIT = 1e-3          # 1 mV on a 1 kohm replica load is 1 uA
 EARLY_CURRENT_LIMIT = 20e-6
 SOA_VDDH = 3.6            # the corners with the widest VDDH, where the kit's 3.3 V gate rating is exceeded
-RETRY_METHOD = ".options method=gear"  # the second run's integration, where the first lost its step
 
 GATES = {line: [f"v(xdut.{node})" for node in nodes] for line, nodes in settling.GATES.items()}
 NODES = ["v(vddl)", "v(vddh)", "v(xdut.rst_n)", "v(ready)", "v(code2)", "v(code1)", "v(code0)", "v(rf2)",
@@ -93,9 +92,7 @@ def main():
     # count is printed.
     soa = vddh >= SOA_VDDH
     options = ".param SWSOA=1" if soa else ""
-    retry = (deck(schedule, where, schedule.stop, NODES, options=f"{options}\n{RETRY_METHOD}"), "Gear integration")
-    text, excesses = run(deck(schedule, where, schedule.stop, NODES, options=options), where, "chip", minutes=40,
-                         retry=retry)
+    text, excesses = run(deck(schedule, where, schedule.stop, NODES, options=options), where, "chip", minutes=40)
     time, wave = read_named(where / "waves.txt")
     figures = measure(time, wave, schedule, pick, vdd, vddh)
     if soa:

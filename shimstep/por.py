@@ -9,18 +9,14 @@ from .spice import command, folder, include, prelude, run
 PARTS = {"por_fast": 20, "por_slow": 10, "por_probe": 10}  # deck and its time limit in minutes
 
 
-RETRY_OPTIONS = ".options reltol=5e-5"  # half of the decks' own, for a deck that lost its step
-
-
-def deck(part, options=""):
-    return "\n".join([prelude(f"power-on reset, {part}"), include("benches/por_cells.sp"), options,
-                      include(f"benches/{part}.sp")])
+def deck(part):
+    return "\n".join([prelude(f"power-on reset, {part}"), include("benches/por_cells.sp", f"benches/{part}.sp")])
 
 
 def main():
     where = folder()
     for part, minutes in PARTS.items():
-        run(deck(part), where, part, minutes=minutes, retry=(deck(part, RETRY_OPTIONS), "a relative tolerance of 5e-5"))
+        run(deck(part), where, part, minutes=minutes)
     if por_hold.main():
         sys.exit("por: the reset figures could not be read")
 

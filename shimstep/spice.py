@@ -20,13 +20,6 @@ class SimulationError(RuntimeError):
     pass
 
 
-class StepLost(SimulationError):
-    """ngspice gave up on its time step ("Timestep too small")."""
-
-
-STEP_LOST = re.compile(r"(?i)timestep too small")
-
-
 def command(main, name):
     """Run a command bench's main; a simulation or measurement error fails the bench with its reason."""
     try:
@@ -69,26 +62,10 @@ def include(*names):
 SOA_LINE = re.compile(r"OSDI\(debug\) (\S+): \S+: (V\w+)=\S+ has exceeded")
 
 
-def run(deck, where, name, minutes=30, retry=None):
+def run(deck, where, name, minutes=30):
     """Run one deck in batch mode and return its log and the SOA excesses it reported.
 
-    ngspice gives up on its step at rare points that move with any change of step or matrix order,
-    on the isolated wells' diodes and on the reset's trigger. A deck that stops that way is run once
-    more as retry, a (deck, description) pair with tighter steps, and both runs are printed."""
-    try:
-        return run_once(deck, where, name, minutes)
-    except StepLost as error:
-        if retry is None:
-            raise
-        again, how = retry
-        print(f"{name}: ngspice lost its step ({error}), run again with {how} as {name}_retry")
-        text, excesses = run_once(again, where, f"{name}_retry", minutes)
-        print(f"{name}_retry: ran to its end")
-        return text, excesses
-
-
-def run_once(deck, where, name, minutes):
-    """The kit's models print an SOA line on every evaluation, so those lines are counted as they
+    The kit's models print an SOA line on every evaluation, so those lines are counted as they
     arrive, one for each device and quantity, and kept out of the log."""
     write_spiceinit(where)
     path = where / f"{name}.sp"
@@ -118,8 +95,7 @@ def run_once(deck, where, name, minutes):
         raise SimulationError(f"{name}: ngspice ran over {minutes} minutes")
     found = ERRORS.findall(text)
     if process.returncode or found:
-        reason = f"{name}: ngspice failed ({process.returncode}): {'; '.join(found[:3]) or text[-400:]}"
-        raise StepLost(reason) if any(STEP_LOST.search(line) for line in found) else SimulationError(reason)
+        raise SimulationError(f"{name}: ngspice failed ({process.returncode}): {'; '.join(found[:3]) or text[-400:]}")
     return text, excesses
 
 
