@@ -22,7 +22,7 @@ chip: all layout
 # each block's shortest bench at the crossings that CI does not run, recorded in doc/crossings.rst
 CROSSINGS := ss_cold_3v0,ff_hot_low,ss_bcs,ff_wcs
 crossings: all layout
-	signoff sim benches/crossings.toml sparam cal levelshift cmpoffset por --corner $(CROSSINGS) --samples 0 -j 4 \
+	signoff sim benches/crossings.toml sparam cal levelshift cmpoffset por por_recovery --corner $(CROSSINGS) --samples 0 -j 4 \
 		--out build/signoff/crossings
 	signoff sim benches/crossings.toml sparam --corner tt_bcs,tt_wcs --samples 0 -j 2 --out build/signoff/sheet
 

@@ -34,22 +34,20 @@ xmn_hold node hold vss vss sg13_hv_nmos w=1u l=0.6u as=0.34p ad=0.34p ps=2.68u p
 * xr_ramp while they sink more than it gives; ramp_n then holds rst_n low at the output. After the ramp the
 * diode's current decays as 1/t from its slope level, which takes 10 to 30 us over the corners to fall below
 * xr_ramp's share, so ramp_n acts on the output and not on the RC node, whose 6 to 15 us would come on top.
-* On a 1 ms VDDL ramp xr_ramp's current grows with VDDL, so at ff_cold, where the ratio of MIM to resistor is
-* smallest, the mirror falls below it at 93% of the ramp; at the ss corners it holds 25 to 30 us past the end.
 xc_slope_l1 vddl slope_l cap_cmim w=58u l=58u ; 5 pF, with xc_slope_l2 10.8 nA on a 1 ms ramp to 1.08 V
 xc_slope_l2 vddl slope_l cap_cmim w=58u l=58u ; 5 pF, two as the kit's MIM stops at 8 pF
-xmn_diode_l slope_l slope_l vss vss sg13_hv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; hv for a leak of pA at 125 C
-xmn_mirror_l pull slope_l vss vss sg13_hv_nmos w=46u l=2u as=15.64p ad=15.64p ps=92.68u pd=92.68u ; 92 times the diode, 1 uA on a 1 ms ramp
+xmn_diode_l slope_l slope_l vss vss sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 4 um2 for a mirror mismatch of some 10%, hv for a leak of pA at 125 C
+xmn_mirror_l pull slope_l vss vss sg13_hv_nmos w=184u l=2u ng=8 as=48.8p ad=44.2p ps=50.3u pd=3.84u ; 92 times the diode, 1 uA on a 1 ms ramp
 xc_slope_h vddh slope_h cap_cmim w=52u l=52u ; 4 pF, 12 nA on a 1 ms ramp to 3.0 V
-xmn_diode_h slope_h slope_h vss vss sg13_hv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; as xmn_diode_l
-xmn_mirror_h pull slope_h vss vss sg13_hv_nmos w=56u l=2u as=19.04p ad=19.04p ps=112.68u pd=112.68u ; 112 times the diode, as xmn_mirror_l
+xmn_diode_h slope_h slope_h vss vss sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; as xmn_diode_l
+xmn_mirror_h pull slope_h vss vss sg13_hv_nmos w=224u l=2u ng=8 as=59.4p ad=53.8p ps=60.2u pd=3.84u ; 112 times the diode, as xmn_mirror_l
 * The mirrors reach ramp only while reset is asserted, so that supply ripple in use cannot reset the chip.
 xmn_enable ramp armed pull vss sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; on from armed at VDDL
-* xr_ramp is three quarters rhigh and a quarter p+ poly: rhigh rises 1.7 times from ff_cold to ss_cold, p+
-* poly less cold but more hot, and the mix evens the hold past the ramp's end at ss_hot and ss_cold.
-xr_ramp_h vddl rmid vss rhigh w=0.5u l=22.5u b=9 ; 750 kohm, with xr_ramp_p about 0.8 uA at the inverter threshold
-xr_ramp_p rmid ramp vss rppd w=0.5u l=49u b=9 ; 250 kohm
-* xmp_snap adds a tenth to xr_ramp's current once ramp_n falls, so that ramp, which drifts at some mV/us as
+* xr_ramp is p+ poly alone, whose value moves a few percent over temperature, where rhigh falls 30% from
+* 27 to 125 C and let the detector go early on a hot 1 ms ramp.
+xr_ramp_a vddl rmid vss rppd w=0.5u l=49u b=29 ; 757 kohm
+xr_ramp_b rmid ramp vss rppd w=0.5u l=49u b=29 ; 757 kohm, 1.5 Mohm in all, 0.4 uA at the inverter threshold
+* xmp_snap adds a fifth to xr_ramp's current once ramp_n falls, so that ramp, which drifts at some mV/us as
 * the diode current decays, crosses the inverter's threshold at once and rst_n gets a clean edge.
 xmp_snap snap ramp_n vddl vddl sg13_lv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; switch for xr_snap
 xr_snap snap ramp vss rhigh w=0.5u l=60u b=49 ; 10 Mohm, about 0.08 uA

@@ -42,7 +42,7 @@ The make target's commands are
 
 .. code-block:: sh
 
-   signoff sim benches/crossings.toml sparam cal levelshift cmpoffset por \
+   signoff sim benches/crossings.toml sparam cal levelshift cmpoffset por por_recovery \
        --corner ss_cold_3v0,ff_hot_low,ss_bcs,ff_wcs --samples 0 -j 4 --out build/signoff/crossings
    signoff sim benches/crossings.toml sparam --corner tt_bcs,tt_wcs --samples 0 -j 2 --out build/signoff/sheet
 
@@ -108,7 +108,28 @@ fingers merged and the divider set for a pick of 2. The other blocks are on the 
      - -0.102 mV, 0.938
      - 0.099 mV, 0.953
      - 0.098 mV, 0.950
-POR_ROWS
+   * - por, hold over the fast ramps and dips (us, 0.2 min)
+     - no figure
+     - 3.30
+     - 8.06
+     - 7.76
+   * - por, hold with the 1 ms ramps (us, 0.2 min)
+     - no figure
+     - **-39.5**
+     - 100.1
+     - 113.7
+   * - por, release margin (V), missed resets, overlap, safe-state errors
+     - no figure
+     - 0.343, 0, 0, 0
+     - 0.244, 0, 0, 0
+     - 0.717, 0, 0, 0
+
+At ss_cold_3v0 ngspice stopped the reset's fast deck at 58.2 us ("Timestep too small" on the VDDL rail of the
+0.2 us dip case). A second run of that deck with a relative tolerance of 5e-5, made by the bench as it then
+was and voided by signoff for the first run's error, gave holds of 16.30 us over the fast ramps and dips and
+123.1 us with the 1 ms ramps. At ff_hot_low the 1 ms ramp with VDDL later releases reset 39.5 us before VDDL
+reaches 90%, and the 0.2 us dip holds 15.6 us where the other dips hold about 5 us.
+
 Bold figures miss their row. At ff_hot_low, fast transistors at 125 C with bcs resistors, the best code is 0
 and the pick 2, so pick_offset and rms_amplitude_error are missed there. The pick follows the switches and the
 best code the rppd sheet (Design failures, "Calibration blind to the rppd sheet"), and at this crossing the

@@ -298,13 +298,22 @@ ss_cold, and the detector now acts at the output instead, where the RC's delay d
 slope sense of 3 pF and 1 pF into 10 Mohm keeps both diodes empty on ramps faster than about 20 mV/us, so the
 1 and 10 us ramps and the dips still release on the RC delay.
 
-With `signoff sim signoff/shimstep.toml por --corner NAME` (schematic) the row is met at all four corners.
-The 1 ms ramps hold 34.0 to 130.2 us past the later supply's 90%, the least at ff_cold with VDDL later,
-where the mirror falls under the resistor's current at 93% of the ramp. The 1 and 10 us ramps and the dips
-hold 5.93 to 17.09 us, within 0.005 us of the first design at ss_hot. The window is narrow on the slow
-side too. At ss_hot and ss_cold release comes 28 to 30 us after the ramps end, 10 us before the slow deck
-ends. At the ff_hot_low crossing reset is released 39.5 us before VDDL reaches 90%, so that crossing stays
-on the pending list (Crossings, "Status"). The detector adds about 12,100 um2 of MIM.
+With its first sizes (0.5 um diodes, a reference of rhigh and rppd) the row was met at all four corners,
+with the 1 ms ramps held 34.0 to 130.2 us, but a fresh review (Design review, "Review of the ramp-end
+detector") showed it released early when hot, at bcs resistors and in mismatch, and at the ff_hot_low
+crossing it was released 39.5 us before VDDL reached 90%. The diodes are now 2 by 2 um with mirrors of the
+same ratios, and the reference is 1.5 Mohm of rppd alone. The detector adds about 12,100 um2 of MIM.
+With `signoff sim signoff/shimstep.toml por --corner tt,ss_hot,ff_cold,ss_cold` (schematic) power_on_reset is
+now met at all four corners. The 1 ms ramps hold 123.8 to 229.5 us past the later supply's 90%, the least at
+ff_cold with VDDL later, and the 1 and 10 us ramps and the dips hold 5.93 to 17.09 us, as with the first
+design. This second attempt meets the row.
+
+The same review found that a VDDL dip which comes back at a 1 ms ramp's rate is not held, because the fall
+drives each slope node under its rest and the diode never reaches its slope current on the way up. The bench
+por_recovery runs that case (0.6 V for 5 us), and the project's row power_on_reset_slow_recovery is missed at
+tt, ss_hot and ff_cold (-155.4, -97.2 and -240.4 us) and met at ss_cold (7.2 us). This is the first recorded
+attempt on that row. The next is a small standing current in each diode while reset is asserted and a clamp
+that holds the slope node near vss as the supply falls.
 
 Operating points slowed by the detector's hysteresis
 ----------------------------------------------------
@@ -369,21 +378,19 @@ clean-clone CI run, of 47e833c with the same circuit and benches, carried cal sa
 The difference between those two runs is the extracted netlist. Two clean builds of the same layout give
 Magic's capacitors in a different order each time, though the same set of them (`make layout` twice in two
 clones, compared with every capacitor's nets put in name order). The matrix order then differs, the
-round-off differs, and the stops land on other runs. We made two changes:
+round-off differs, and the stops land on other runs. layout/extract.py now writes the capacitors sorted by
+their nets and value and numbers them afresh, so two builds of one layout give the same netlist byte for byte
+(two clean builds compared by checksum). A stop found in one run is then found again in every clean build on
+this machine, and a run that goes to its end in one build does so in the next.
 
-- layout/extract.py writes the capacitors sorted by their nets and value and numbers them afresh, so two
-  builds of one layout give the same netlist byte for byte (two clean builds compared by checksum).
-  A stop found in one run is then found again in every clean build on this machine.
-- A transient that stops on "Timestep too small" is run once more with tighter steps, and the bench
-  prints both runs: cal's transient with steps of at most 4 ns instead of 5 ns, its pick deck 16 ns
-  instead of 20 ns, the chip run with Gear integration in place of trapezoidal, and the reset decks with a
-  relative tolerance of 5e-5 instead of 1e-4. A deck that stops twice fails the bench. Lowering trtol did nothing here, because
-  ngspice sets it to 1 for every deck that holds the co-simulated controller.
-
-The three stopped decks of the CI run of ac136c8 were run again by hand from that run's folders with the
-retry settings. cal sample 18 went to its end in 89 s, and the reset's fast deck at tt in 199 s. The chip
-run at ss_cold stopped again at 27.1 us with steps of at most 8 ns, and went to its end in 28 minutes with
-Gear integration, which is why its second run changes the method and not the step.
+We also tried a second run, with tighter steps, of any transient that stopped. The three stopped decks
+of the CI run of ac136c8 were run again by hand from that run's folders. cal sample 18 went to its end
+with steps of at most 4 ns, and the reset's fast deck at tt with a relative tolerance of 5e-5. The chip
+run at ss_cold stopped again at 27.1 us with steps of at most 8 ns and went to its end in 28 minutes with
+Gear integration. Lowering trtol did nothing, because ngspice sets it to 1 for every deck that holds the
+co-simulated controller. The second run was dropped again, because signoff voids every run in which
+ngspice printed an error, and a bench that hid the first run's error from it would work round that rule.
+The figures therefore come from a single run of each deck.
 
 Fingers extracted as separate transistors
 -----------------------------------------

@@ -346,3 +346,59 @@ bench was run on it. The reviewer worked the cases by hand and ran no bench.
      - Run there among the crossings: the margin is 0.093 V at ss_cold_3v0, and the least, 0.087 V, at ss
        with bcs resistors.
      - por at the four crossings (release_margin_v, recorded in Crossings)
+
+Review of the ramp-end detector
+-------------------------------
+
+The ramp-end detector (slope MIMs into diodes, mirrors against a resistor, the output NOR and the fast-ramp
+kill) was given, with the specification alone, to a reviewer who had no part in it, after the por bench had
+been run on its first sizes. The reviewer saw the change and not the rest of the reset, and ran its own
+decks of the detector with the trigger replaced by a source.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 9 27 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - 28
+     - The 0.5 um diodes mirrored 68 to 76 times, not 92, and the rhigh part of the reference resistor fell to
+       0.68 Mohm at 125 C with bcs resistors, so on a hot 1 ms ramp the mirror lost to the resistor early. In
+       18 of 162 ramp cases reset was released under 90% of the supply, at ff, bcs and 125 C at 0.756 V.
+     - serious
+     - Diodes of 2 by 2 um with mirrors of 184 and 224 um keep the ratios of 92 and 112, and the reference is
+       1.5 Mohm of rppd alone, whose value moves a few percent with temperature. The 1 ms ramps now hold 124 to
+       229 us past the later supply's 90% at the four corners. The slow deck runs 190 us past the later ramp,
+       since release comes up to about 80 us after it.
+     - por at every corner and at the crossings (hold_vddl_first_1ms_us, hold_vddh_first_1ms_us)
+   * - 29
+     - A 1 um2 diode has a threshold sigma of 7 mV, 20 to 25% of a subthreshold current. In 30 fixed-seed
+       samples at tt, 5 released early, at VDDL 0.84 to 0.95 V.
+     - serious
+     - The 4 um2 diodes of row 28. The reviewer's decks of the fixed detector held past the ramp's end in all
+       of 20 seeds, by 28 to 50 us.
+     - the reviewer's mismatch decks only. The por bench runs no mismatch, which stays open.
+   * - 30
+     - A dip to 0.6 or 0.7 V that recovers at a 1 ms ramp's rate drives the slope node below its rest on the
+       fall, so the diode never reaches its slope current on the way up, and reset is released at 0.9 V.
+     - serious
+     - The por bench gains that case (dip_0p6v_slow: 0.6 V for 5 us, back at a 1 ms ramp's rate).
+       It is a bench of its own, por_recovery, held to the project's row power_on_reset_slow_recovery. It holds
+       7.2 us at ss_cold and is missed at tt (-155.4 us), ss_hot (-97.2 us) and ff_cold (-240.4 us), as the
+       reviewer found. The reviewer's fix, a standing bias in each diode and a clamp on the slope node as the
+       supply falls, is not built yet, and the row is on the pending list.
+     - por_recovery at every corner (power_on_reset_slow_recovery)
+   * - 31
+     - 10 to 20 mV of ripple at 100 kHz to 1 MHz on a 1 ms ramp dips the mirror current under the resistor's
+       once, and the output latches released.
+     - minor
+     - No change beyond row 28. With row 28's sizes the reviewer's deck held through 20 mV at 100 kHz.
+       No bench of the project adds ripple to a ramp.
+     - the reviewer's ripple decks only
+
+The reviewer found no fault on the 1, 10 and 30 us ramps, on supply steps and 100 mV of 10 MHz ripple in use,
+in the dips' assertion, in the release edge, in the device ratings through 1 us ramps and power-down, in the
+leakage at 125 C, or in static current after release.

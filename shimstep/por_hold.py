@@ -11,6 +11,7 @@ RAMPS = ("vddl_first_1us", "vddl_first_10us", "vddh_first_1us", "vddh_first_10us
 DIPS = ("dip_0v_0p2us", "dip_0v_1us", "dip_0v_5us", "dip_0p7v", "dip_0p6v")
 PARTIAL_DIPS = ("dip_0p7v", "dip_0p6v")
 SLOW = ("vddl_first_1ms", "vddh_first_1ms")
+RECOVERY = ("dip_0p6v_slow",)
 SIGNALS = ("vddl", "vddh", "rst", "det", "thru", "pad")
 UP = 0.9  # a supply counts as up from this share of its final value
 ABSENT = 0.1  # VDDL counts as absent below this share of its final value
@@ -232,6 +233,23 @@ def main():
     print(f"missed_resets = {len(missed)}")
     print(f"overlap_ns = {max(list(overlaps.values()) + list(slow_overlaps.values())) * 1e9:.3f}")
     print(f"safe_state_errors = {errors + slow_errors}")
+    return 0
+
+
+def recovery_main():
+    """Hold after the dip that recovers at a 1 ms ramp's rate, from the recovery deck."""
+    try:
+        time, vectors = read_table(folder() / "por_recovery.txt", columns(RECOVERY))
+        holds, overlaps, _, gates, errors, _ = measure(time, vectors, RECOVERY)
+    except (SimulationError, MeasurementError, ValueError) as error:
+        print(f"por_hold: {error}", file=sys.stderr)
+        return 1
+    for case, (lowest, held, thru, pad, thru_after, pad_after) in gates.items():
+        print(f"{case}: VDDL down to {lowest:.3f} V, {'reset held' if held else 'no reset'}, "
+              f"thru {thru:.2f} V and pad {pad:.2f} V at the end of the dip")
+    print(f"hold_us = {min(holds.values()) * 1e6:.4f}")
+    print(f"overlap_ns = {max(overlaps.values()) * 1e9:.3f}")
+    print(f"safe_state_errors = {errors}")
     return 0
 
 

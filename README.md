@@ -19,6 +19,7 @@ rf1 ─L─[16 dB T]─L─[0.5 sh]─L─[2 dB T]─L─[1 sh]─L─[4 dB T]�
                                                      │ cmp
 clk, att[5:0] ─ shimstep_ctrl (FSM, state register, decoder) ─ 16 level shifters + drivers ─ gates
 por (RC + Schmitt, VDDL and VDDH sense) ─┘            ready, code[2:0]
+  + ramp-end detector
 ```
 
 ## Results
