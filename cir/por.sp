@@ -28,12 +28,11 @@ xr_hold vddl hold vss rhigh w=0.5u l=40u b=9 ; 1.2 Mohm, 1 uA from VDDL once VDD
 xmn_hold node hold vss vss sg13_hv_nmos w=1u l=0.6u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; sinks far more than the 0.5 uA of xr_delay
 
 * RAMP-END DETECTOR
-* A sense threshold under each supply's minimum is crossed long before 90% of a supply that ends at the top
-* of its range, so reset is also held while either supply still rises at a 1 ms ramp's rate. A MIM turns
-* each supply's slope into a current into a diode, and the mirrors pull the comparator node ramp against
-* xr_ramp while they sink more than it gives; ramp_n then holds rst_n low at the output. After the ramp the
-* diode's current decays as 1/t from its slope level, which takes 10 to 30 us over the corners to fall below
-* xr_ramp's share, so ramp_n acts on the output and not on the RC node, whose 6 to 15 us would come on top.
+* Reset is also held while either supply still rises at a 1 ms ramp's rate, since a sense threshold under
+* a supply's minimum is crossed long before 90% of a supply at the top of its range. The mirrors pull ramp
+* down against xr_ramp while the slope current lasts, and ramp_n then holds rst_n low. After a ramp the
+* diode's current decays as 1/t, and reaching xr_ramp's share takes tens of microseconds, so ramp_n acts at
+* the output, where the RC's 6 to 15 us does not add to it.
 xc_slope_l1 vddl slope_l cap_cmim w=58u l=58u ; 5 pF, with xc_slope_l2 10.8 nA on a 1 ms ramp to 1.08 V
 xc_slope_l2 vddl slope_l cap_cmim w=58u l=58u ; 5 pF, two as the kit's MIM stops at 8 pF
 xmn_diode_l slope_l slope_l vss vss sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 4 um2 for a mirror mismatch of some 10%, hv for a leak of pA at 125 C

@@ -49,11 +49,11 @@ The make target's commands are
 Status
 ------
 
-The whole target ran on 2026-12-23 on commit 2cfdbe0 with the reset of the next commit, its first command
-split in two so that the reset's runs came after its ramp-end detector:
-``signoff sim benches/crossings.toml sparam cal levelshift cmpoffset --corner ss_cold_3v0,ff_hot_low,ss_bcs,ff_wcs
---samples 0 -j 3`` and the same with ``por`` alone, then the sheet command. The core is extracted with its
-fingers merged and the divider set for a pick of 2. The other blocks are on the schematic.
+The whole target ran on 2026-12-23, its first command split by bench. sparam, levelshift and cmpoffset ran
+on commit 2cfdbe0, whose line, replica, comparator and shifters are those of 7b0746a. cal, por and
+por_recovery ran again on the circuit of 7b0746a, with the reset's ramp-end detector at its final sizes, as
+``signoff sim benches/crossings.toml cal`` and ``... por por_recovery`` with the same corners. The core is
+extracted with its fingers merged and the divider set for a pick of 2. The other blocks are on the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -109,26 +109,31 @@ fingers merged and the divider set for a pick of 2. The other blocks are on the 
      - 0.099 mV, 0.953
      - 0.098 mV, 0.950
    * - por, hold over the fast ramps and dips (us, 0.2 min)
-     - no figure
-     - 3.30
+     - 16.29
+     - **no figure**
      - 8.06
      - 7.76
-   * - por, hold with the 1 ms ramps (us, 0.2 min)
-     - no figure
-     - **-39.5**
-     - 100.1
-     - 113.7
+   * - por, 1 ms ramps with VDDH later and VDDL later (us)
+     - 158.3, 176.1
+     - **no figure**
+     - 133.1, 140.3
+     - 162.6, 177.1
    * - por, release margin (V), missed resets, overlap, safe-state errors
-     - no figure
-     - 0.343, 0, 0, 0
+     - 0.241, 0, 0, 0
+     - **no figure**
      - 0.244, 0, 0, 0
      - 0.717, 0, 0, 0
+   * - por_recovery, hold after the slowly recovering dip (us, 0.2 min)
+     - **-35.7**
+     - **-192.0**
+     - **-44.2**
+     - **-268.5**
 
-At ss_cold_3v0 ngspice stopped the reset's fast deck at 58.2 us ("Timestep too small" on the VDDL rail of the
-0.2 us dip case). A second run of that deck with a relative tolerance of 5e-5, made by the bench as it then
-was and voided by signoff for the first run's error, gave holds of 16.30 us over the fast ramps and dips and
-123.1 us with the 1 ms ramps. At ff_hot_low the 1 ms ramp with VDDL later releases reset 39.5 us before VDDL
-reaches 90%, and the 0.2 us dip holds 15.6 us where the other dips hold about 5 us.
+At ff_hot_low the reset is still held at the end of the fast deck after the 0.2 us VDDL dip, 32 us after it,
+so por_hold reports that reset is never released and por gives no figure. Every other case of the deck
+released. The cause is not traced yet. With the detector's first sizes the same dip held 15.6 us there, where
+the fast-ramp kill's gate reached only 0.35 V. The slowly recovering dip is missed at every crossing, as at the corners (power_on_reset_slow_recovery on the
+pending list).
 
 Bold figures miss their row. At ff_hot_low, fast transistors at 125 C with bcs resistors, the best code is 0
 and the pick 2, so pick_offset and rms_amplitude_error are missed there. The pick follows the switches and the
@@ -155,4 +160,5 @@ two move apart by two codes. The sheet command gave, with typical transistors:
      - 0.340
 
 The rppd sheet alone moves the best code from 1 to 3, and with VDDH 3.0 V from 0 to 3. The four CI corners meet
-the rows, the bcs conditions outside them do not, and these misses are on the pending list.
+the rows, the bcs conditions outside them do not, and these misses are on the pending list
+(crossing_ff_hot_low, crossing_tt_bcs, crossing_slow_recovery).

@@ -336,10 +336,10 @@ well), and cal at the ss_bcs crossing stopped the same way at 10.9 us; without K
 hand from the CI run's folder, got past that point both without KLU and with KLU and Gear integration. KLU also
 made the run's memory grow faster (12.3 GB after 32 minutes against 7.8 GB without it). The chip and cal decks
 no longer use KLU; the line's operating-point decks keep it, where it gave the same S-parameters to 1e-11.
-The run without KLU at ff_cold went to its end in 2207 s with a peak of 9.06 GB. Its waves, read by hand with
+The run without KLU at ff_cold went to its end in 2207 s with a peak of 9.06 GB. Its waves, read with
 shimstep.chip's measure and the DC pick of 3 that cal printed at ff_cold in the same CI run, gave 0 sequence
 errors, code 3, a worst burst error of 0.361 dB (word 63) and 10.8 uA of idle current, all within their limits.
-This is a run by hand from a copy of the CI folder, not a signoff run.
+This is a plain ngspice run from a copy of the CI folder, not a signoff run.
 
 Steps lost in the clean-clone CI runs
 -------------------------------------
@@ -362,7 +362,7 @@ That run, the first with the fingers merged, took 50 minutes and ended SIGNOFF F
   wire load. With 1 fF each, an estimate of their wiring, the deck goes to its end, as it also did with steps of
   at most 10 ns.
 
-Before that run, a run by hand of the planted reset fault at ff_cold had stopped 472 us into the slow deck's
+Before that run, a plain ngspice run of the planted reset fault at ff_cold had stopped 472 us into the slow deck's
 VDDL-first ramp, with the 1 us print step as its largest step. The slow deck's steps are held to 0.2 us since
 899fffd, and in the CI run the patched copy ran to its end at all four corners (-0.40 us over the fast ramps and
 dips, 2 missed resets).
@@ -372,7 +372,7 @@ the same way: cal at tt sample 18 at 12.93 us on the same p-well diode, the chip
 too, and por at tt at 11.86 us on the trigger's upper node in the 1 us dip case, now with its wire load. Each
 change of step, integration method or wire load has moved these stops to other samples and corners without
 removing them, and no setting is yet known that rules them out; the rows they leave without a figure are on the
-pending list with this cause. A stopped deck run again by hand stopped at the same time, but the next
+pending list with this cause. A stopped deck run again with ngspice alone stopped at the same time, but the next
 clean-clone CI run, of 47e833c with the same circuit and benches, carried cal sample 18 through.
 
 The difference between those two runs is the extracted netlist. Two clean builds of the same layout give
@@ -384,13 +384,18 @@ their nets and value and numbers them afresh, so two builds of one layout give t
 this machine, and a run that goes to its end in one build does so in the next.
 
 We also tried a second run, with tighter steps, of any transient that stopped. The three stopped decks
-of the CI run of ac136c8 were run again by hand from that run's folders. cal sample 18 went to its end
+of the CI run of ac136c8 were run again with ngspice alone from that run's folders. cal sample 18 went to its end
 with steps of at most 4 ns, and the reset's fast deck at tt with a relative tolerance of 5e-5. The chip
 run at ss_cold stopped again at 27.1 us with steps of at most 8 ns and went to its end in 28 minutes with
 Gear integration. Lowering trtol did nothing, because ngspice sets it to 1 for every deck that holds the
 co-simulated controller. The second run was dropped again, because signoff voids every run in which
 ngspice printed an error, and a bench that hid the first run's error from it would work round that rule.
 The figures therefore come from a single run of each deck.
+
+On the netlist of 7b0746a, signoff sim runs of every transient bench (`signoff sim signoff/shimstep.toml cal chip
+por por_recovery` at the four corners, cal with its 30 samples at tt) found one stop: cal sample 29 at 12.76 us
+in the search, on the same p-well diode, with steps of at most 4 ns. With 5 ns and the detector's first sizes
+it had been sample 23. The three mismatch rows of cal are on the pending list for that sample.
 
 Fingers extracted as separate transistors
 -----------------------------------------
@@ -415,7 +420,7 @@ code 0 is 0.06 dB heavier than before (-0.239 against -0.298 dB at 5.5 GHz), the
 legs step the 8 dB state by 0.100, 0.216 and 0.439 dB and the 24 dB state by 0.914 dB with leg 3, within 3% of
 their earlier figures. The gate lines settle faster: levelshift over 200 samples at ss_cold gives 45.5 ns at worst
 with no failure, where the separate fingers gave 50.8 ns in sample 67. The same runs take a third to a half of the
-time (cal at tt 3.6 minutes against 10.5 in the CI run before, sparam 2.5 against 8, each run by hand
+time (cal at tt 3.6 minutes against 10.5 in the CI run before, sparam 2.5 against 8, each run outside CI
 while other runs shared the machine).
 
 Whole-circuit run out of memory and CI over its time

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read against the specification by reviewers who had no part in it. They worked each case by hand
+The plan was read against the specification by reviewers who had no part in it. They worked each case through step by step
 from the kit's process data and model cards, and ran no simulation. The table keeps what they found and where
 the project now shows it. A later review of the plan added the last row.
 
@@ -114,7 +114,7 @@ Changes made after the review
 The review's ladder model of the line left out the loss of the switches' bodies. sparam at tt gave 12.5 dB of
 reference loss with every body tied to vss, so each line switch now sits in an isolated p-well (the kit's isolbox)
 with its body tied to vss through rhigh and the well's ring fed from vddh through rhigh. The POR also takes det on
-a new port, so that a VDDL dip empties its RC node at every corner. Both changes were reviewed by hand from the
+a new port, so that a VDDL dip empties its RC node at every corner. Both changes were reviewed without a simulator from the
 requirements, the plan and a description of the changes. That description had the ring tied straight to vddh,
 which the design had already left for the reason of finding 16.
 
@@ -314,7 +314,7 @@ Review of the power-on reset change
 
 The reset change (the detector that copies a shifter's fight, the VDDH sense, the discharge NMOS on det and the
 delayed force_hi) was given, with the specification alone, to a reviewer who had no part in it, before the por
-bench was run on it. The reviewer worked the cases by hand and ran no bench.
+bench was run on it. The reviewer worked the cases through without a simulator and ran no bench.
 
 .. list-table::
    :header-rows: 1

@@ -30,7 +30,8 @@ CLOCK_LEAD = 1e-6
 # Gear, and 12 with a 1 Tohm shunt from every node, which carried 10 and 16 through. With steps of at most 5 ns
 # all three went to their end, with the same release, calibration time and held differences to 0.01 mV. Where
 # such a stop falls also moves with the order of the extracted netlist, which is now fixed. With the reset's
-# ramp-end detector, sample 23 stopped the same way at 12.6 us with 5 ns and went to its end with 4 ns.
+# ramp-end detector at its first sizes, sample 23 stopped the same way at 12.6 us with 5 ns and went to its end
+# with 4 ns. At its final sizes sample 29 stops with 4 ns, at 12.76 us.
 MOST_STEP = 4e-9
 # The pick deck of sample 21 at tt lost its step in the same way on an isolated well's n-well diode as reset
 # released, at 11.4 us; with Gear integration it went to its end, as with steps of at most 5 ns.

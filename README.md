@@ -29,58 +29,56 @@ Two runs give the figures below, and every figure says which:
 - **ext**: the RF core drawn by `layout/core.py` and extracted (Magic, capacitance, one isolbox for each drawn
   well, the fingers of each switch merged into one device as the schematic draws it), with the line inductors on
   the project's model and every other block on the schematic. From the run of `signoff run
-  signoff/shimstep.toml` that `.ci/run` made in a clean clone of commit ac136c8 on 2026-12-23 (45 minutes on 8
-  cores, verdict SIGNOFF FAIL on three ngspice stops, which the pending list now holds).
+  signoff/shimstep.toml` that `.ci/run` made in a clean clone of commit 7b0746a on 2026-12-23 (3253 s on 8
+  cores, verdict SIGNOFF FAIL on the planted reset fault, whose patched copy stopped on "Timestep too small" at tt and is now on the pending list).
 - **sch**: the whole circuit on the schematic (kit transistors with estimated junction areas and wire loads), from
-  the clean-clone CI run of the first landing (commit 272dbae, 2026-12-22), before this issue's replica,
-  comparator and reset changes. The schematic has none of the drawn wiring and is no longer a model of the line
-  (doc/design_failures.rst, "Phase and steps moved by the drawn wiring").
+  the clean-clone CI run of the first landing (commit 272dbae, 2026-12-22), before the replica, comparator and
+  reset were redesigned. The schematic has none of the drawn wiring and is no longer a model of the line
+  (Design failures, "Phase and steps moved by the drawn wiring").
 
 Blocks outside the core (shifters, detector, comparator, reset, controller) are on the schematic in both.
 
 | row | limit | tt sch | tt ext | ss_hot sch | ss_hot ext | ff_cold sch | ff_cold ext | ss_cold sch | ss_cold ext | bench |
 |---|---|---|---|---|---|---|---|---|---|---|
-| RMS amplitude error, 64 states, 5 to 6 GHz | 0.4 dB max | 0.213 | 0.316 | 0.209 | 0.209 | 0.235 | **0.554** | 0.248 | 0.265 | sparam |
-| RMS phase error | 6 deg max | 1.04 | 1.95 | 2.30 | 3.66 | 1.83 | 1.38 | 1.30 | 2.32 | sparam |
-| return loss, both ports, all states | 10 dB min | 16.2 | 19.2 | 16.8 | 21.9 | 14.8 | 17.9 | 15.8 | 17.2 | sparam |
+| RMS amplitude error, 64 states, 5 to 6 GHz | 0.4 dB max | 0.213 | 0.198 | 0.209 | 0.245 | 0.235 | 0.394 | 0.248 | 0.397 | sparam |
+| RMS phase error | 6 deg max | 1.04 | 1.95 | 2.30 | 3.66 | 1.83 | 1.40 | 1.30 | 2.32 | sparam |
+| return loss, both ports, all states | 10 dB min | 16.2 | 19.2 | 16.8 | 22.0 | 14.8 | 17.9 | 15.8 | 17.2 | sparam |
 | reference loss at 6 GHz | 10 dB max | 6.31 | 6.89 | 7.78 | 8.69 | 5.44 | 5.87 | 5.73 | 6.29 | sparam |
-| pick offset from the best code at RF (own row) | 1 LSB max | 0 | 1 | 0 | 0 | 0 | **2** | 0 | 0 | sparam |
-| pick offset at VDDH 3.0 / 3.6 V (own rows) | 1 LSB max | | 1 / 1 | | 0 / 0 | | **2** / **2** | | 0 / 0 | sparam |
-| RMS amplitude error at VDDH 3.0 V (own row) | 0.4 dB max | | | | | | | | 0.249 | sparam |
-| calibration time from reset release | 15 us max | 1.77 | 1.80 | 1.79 | 1.80 | 1.79 | 1.80 | 1.74 | 1.80 | cal |
+| pick offset from the best code at RF (own row) | 1 LSB max | 0 | 0 | 0 | 1 | 0 | 1 | 0 | 1 | sparam |
+| pick offset at VDDH 3.0 / 3.6 V (own rows) | 1 LSB max | | 0 / 0 | | 1 / 1 | | 1 / 1 | | 1 / 1 | sparam |
+| RMS amplitude error at VDDH 3.0 V (own row) | 0.4 dB max | | | | | | | | 0.381 | sparam |
+| calibration time from reset release | 15 us max | 1.77 | 1.80 | 1.79 | 1.80 | 1.79 | 1.70 | 1.74 | 1.80 | cal |
 | calibration code against the DC pick | 1 LSB max | 1 | 0 | 0 | 0 | 0 | 0 | 1 | 0 | cal |
-| calibration code, 30 samples at tt | 1 LSB max | 2 (missed) | 0 in 29 (sample 18: no figure) | | | | | | | cal |
-| tap crossing sigma, 30 samples at tt (own row) | 0.25 LSB max | | 0.060 over 29 | | | | | | | cal |
-| whole circuit, failed sequence checks | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | no figure | chip |
-| whole circuit, worst burst error at 5.8 GHz | 0.5 dB max at tt | 0.238 | 0.204 | | 0.149 | | 0.568 | | no figure | chip |
-| idle current, both supplies | 20 uA max at tt | 6.16 | 7.58 | | 5.52 | | 10.8 | | no figure | chip |
+| calibration code, 30 samples at tt | 1 LSB max | 2 (missed) | 0 in 29 (sample 29: no figure) | | | | | | | cal |
+| tap crossing sigma, 30 samples at tt (own row) | 0.25 LSB max | | 0.100 over 29 | | | | | | | cal |
+| whole circuit, failed sequence checks | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | chip |
+| whole circuit, worst burst error at 5.8 GHz | 0.5 dB max at tt | 0.238 | 0.104 | | 0.225 | | 0.333 | | 0.387 | chip |
+| idle current, both supplies | 20 uA max at tt | 6.16 | 7.66 | | 5.60 | | 10.9 | | 8.19 | chip |
 | level-shifter failures, 200 samples | 0 | | | | | | | 0 | 0 | levelshift |
-| gate settling to 10%, worst of 200 samples | 50 ns max | | | | | | | 43.0 | 45.5 | levelshift |
-| reset hold after the later supply, 1 us to 1 ms ramps | 0.2 us min | 8.15 | no figure | 9.28 | **-134** | 5.55 | **-280** | 15.2 | **-177** | por |
-| the same over the 1 and 10 us ramps and the dips (own row) | 0.2 us min | | no figure | | 9.12 | | 5.93 | | 14.9 | por |
+| gate settling to 10%, worst of 200 samples | 50 ns max | | | | | | | 43.0 | 46.1 | levelshift |
+| reset hold after the later supply, 1 us to 1 ms ramps | 0.2 us min | 8.15 | 8.45 | 9.28 | 9.12 | 5.55 | 5.93 | 15.2 | 14.9 | por |
+| the 1 ms ramps alone, VDDH later / VDDL later | 0.2 us min | | 148 / 160 | | 207 / 229 | | 124 / 129 | | 160 / 176 | por |
+| hold after a dip that recovers at a 1 ms rate (own row) | 0.2 us min | | **-155** | | **-97.2** | | **-240** | | 7.21 | por_recovery |
 | input P1dB at 5.8 GHz (stretch) | 12 dBm min | 16.9 | 17.6 | | | | | | | p1db |
 | comparator offset sigma, 30 samples (own row) | 1.2 mV max | 0.84 | 0.734 | | | | | | | cmpoffset |
 | line return loss at 6 GHz (own row) | 14 dB min | 14.6 | 14.6 | | | | | | | line |
 
-In the ext columns the blocks outside the core are on the schematic too; in the sch columns the reset was
-checked on the 1 and 10 us ramps only, before the 1 ms ramps were added. Bold figures miss their limit. The burst
-error and the idle current are judged at tt only; the other corners are printed. The burst error of 0.568 dB at
-ff_cold is the same miss as rms_amplitude_error there. "No figure": ngspice stopped on "Timestep too small" in
-that run (cal sample 18, por at tt, chip at ss_cold; doc/design_failures.rst, "Steps lost in the clean-clone CI
-runs"). In the CI run of 899fffd, a step earlier, chip at ss_cold met with 0 sequence errors, 0.191 dB and
-8.12 uA, and por at tt held 8.45 us over the fast ramps and dips.
+In the ext columns the blocks outside the core are on the schematic too. In the sch columns the reset had
+neither its 1 ms ramps nor its ramp-end detector. Bold figures miss their limit. The burst error and the idle
+current are judged at tt only, and the other corners are printed. "No figure": ngspice stopped on "Timestep too
+small" in cal sample 29 at 12.76 us (Design failures, "Steps lost in the clean-clone CI runs"). The extracted
+netlist is the same in every build, so that stop comes back in every clean build on this machine.
 
 Printed and not judged, ext: the best code at RF is 2, 3, 1 and 3 at tt, ss_hot, ff_cold and ss_cold, the pick
-is 3 at every corner, and the RMS amplitude error with the code held at 3 (precal) is 0.161, 0.100, 0.394 and
-0.157 dB. The models' SOA check, on at the two 3.6 V corners, reports 1,442 excesses at ff_cold (ss_cold has no
-figure), because the hv devices see VDDH across their gate oxide, above the 3.0 V limit of the model cards.
+is 2 at every corner, and the RMS amplitude error with the code held at 2 (precal) is 0.095, 0.137, 0.279 and
+0.265 dB. The models' SOA check, on at the two 3.6 V corners, reports 2,081 excesses at ff_cold and 1,438 at
+ss_cold, because the hv devices see VDDH across their gate oxide, above the 3.0 V limit of the model cards.
 
-Every miss is on the list in `signoff/pending`, which CI prints, with its cause and the number of attempts:
-the calibration cannot follow the rppd sheet against the 50 ohm ports (rms_amplitude_error, pick_offset and
-pick_offset_low_supply at ff_cold), and no threshold can hold reset to 90% of a supply on a 1 ms ramp
-(power_on_reset), and ngspice stops on the isolated wells' diodes and the reset's trigger leave four
-rows without a figure. The Python model, the logic's sign-off bench, the OpenROAD flow and the datasheet are not
-built yet. Design failures and their fixes are in doc/design_failures.rst, the review findings in
+The RMS amplitude error meets its row at the four corners by 0.003 to 0.006 dB at ff_cold and ss_cold. The
+calibration follows the switches and not the rppd sheet against the 50 ohm ports, and the crossings with bcs
+resistors miss (Crossings). Every miss is on the list in `signoff/pending`, which CI prints, with its cause and
+the number of attempts. The Python model, the logic's sign-off bench, the OpenROAD flow and the datasheet are
+not built yet. Design failures and their fixes are in doc/design_failures.rst, the review findings in
 doc/design_review.rst, the drawn core in doc/core_layout.rst and the crossing runs in doc/crossings.rst.
 
 ![Attenuation error of the 64 states at tt](doc/state_error_tt.png)
