@@ -395,7 +395,11 @@ The figures therefore come from a single run of each deck.
 On the netlist of 7b0746a, signoff sim runs of every transient bench (`signoff sim signoff/shimstep.toml cal chip
 por por_recovery` at the four corners, cal with its 30 samples at tt) found one stop: cal sample 29 at 12.76 us
 in the search, on the same p-well diode, with steps of at most 4 ns. With 5 ns and the detector's first sizes
-it had been sample 23. The three mismatch rows of cal are on the pending list for that sample.
+it had been sample 23. The three mismatch rows of cal are on the pending list for that sample. The clean-clone
+CI run of 7b0746a stopped on that sample too, at the same time, and in one run that the signoff sim runs above had
+not covered: the planted reset fault's patched copy, whose fast deck at tt stopped at 42.0 us on the VDDL rail
+of the 1 us dip case. That run took 3253 s (54 minutes) on 8 cores, within the 60 minutes allowed and far over
+the 30 aimed at.
 
 Fingers extracted as separate transistors
 -----------------------------------------

@@ -29,8 +29,9 @@ Two runs give the figures below, and every figure says which:
 - **ext**: the RF core drawn by `layout/core.py` and extracted (Magic, capacitance, one isolbox for each drawn
   well, the fingers of each switch merged into one device as the schematic draws it), with the line inductors on
   the project's model and every other block on the schematic. From the run of `signoff run
-  signoff/shimstep.toml` that `.ci/run` made in a clean clone of commit 7b0746a on 2026-12-23 (3253 s on 8
-  cores, verdict SIGNOFF FAIL on the planted reset fault, whose patched copy stopped on "Timestep too small" at tt and is now on the pending list).
+  signoff/shimstep.toml` that `.ci/run` made in a clean clone of commit 54e0cf4 on 2026-12-23 (3094 s on 8
+  cores, verdict SIGNOFF OPEN). The run of 7b0746a before it, with the same circuit and benches, gave the same
+  figures.
 - **sch**: the whole circuit on the schematic (kit transistors with estimated junction areas and wire loads), from
   the clean-clone CI run of the first landing (commit 272dbae, 2026-12-22), before the replica, comparator and
   reset were redesigned. The schematic has none of the drawn wiring and is no longer a model of the line
