@@ -15,6 +15,7 @@ MAGICRC = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/m
 NBULAY, METAL1_TEXT = (32, 0), (8, 25)
 PORT_METALS = (8, 10, 30, 50, 67, 126, 134)
 RING_VOLTS = 3.3  # typical VDDH, the start the kit's isolbox needs to avoid its false operating point
+FARADS = {"": 1.0, "f": 1e-15, "a": 1e-18, "p": 1e-12}  # Magic's capacitance suffixes
 
 
 def wells(layout, top):
@@ -114,7 +115,6 @@ def spread(lines, bodies):
     """Magic gives each resistor's body a node of its own, which has capacitance and no DC path. The
     kit's rppd and rhigh models already hold the body's capacitance to the substrate, so that part is
     dropped, and half of the rest (to metal over the body) goes to each end of the resistor."""
-    scale = {"": 1.0, "f": 1e-15, "a": 1e-18, "p": 1e-12}
     out = []
     for line in lines:
         match = re.match(r"^(C\S+)\s+(\S+)\s+(\S+)\s+([0-9.eE+-]+)([afp]?)\s*(?:\$.*)?$", line)
@@ -122,7 +122,7 @@ def spread(lines, bodies):
             out.append(line)
             continue
         name, first, second = match.group(1), match.group(2), match.group(3)
-        value = float(match.group(4)) * scale[match.group(5)]
+        value = float(match.group(4)) * FARADS[match.group(5)]
         if first in bodies and second == bodies[first][2] or second in bodies and first == bodies[second][2]:
             continue
         ends = [bodies[first][:2] if first in bodies else (first,), bodies[second][:2] if second in bodies else (second,)]
@@ -213,7 +213,7 @@ def _farads(text):
     match = re.fullmatch(r"([0-9.eE+-]+)([afp]?)", text)
     if not match:
         raise SystemExit(f"extract: unreadable capacitance {text}")
-    return float(match.group(1)) * {"": 1.0, "f": 1e-15, "a": 1e-18, "p": 1e-12}[match.group(2)]
+    return float(match.group(1)) * FARADS[match.group(2)]
 
 
 def assemble(magic_text, found, ports, bodies):
@@ -262,9 +262,8 @@ def main():
     bodies = resistor_bodies((WORK / "core.ext").read_text())
     netlist = assemble(magic_text, found, ports, bodies)
     NETLIST.write_text(netlist)
-    scale = {"": 1.0, "f": 1e-15, "a": 1e-18, "p": 1e-12}
     capacitors = re.findall(r"(?m)^C\S*\s+\S+\s+\S+\s+([0-9.eE+-]+)([afp]?)\s*(?:\$.*)?$", netlist)
-    total = sum(float(value) * scale[unit] for value, unit in capacitors)
+    total = sum(float(value) * FARADS[unit] for value, unit in capacitors)
     print(f"{NETLIST.relative_to(ROOT)}: {len(found)} isolated wells, {len(capacitors)} capacitors, "
           f"{total * 1e15:.1f} fF of wiring")
 
