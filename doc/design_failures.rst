@@ -401,6 +401,19 @@ not covered: the planted reset fault's patched copy, whose fast deck at tt stopp
 of the 1 us dip case. That run took 3253 s (54 minutes) on 8 cores, within the 60 minutes allowed and far over
 the 30 aimed at.
 
+The deck of sample 29, run again with ngspice alone from its folder, stopped at the same 12.76 us. Every
+node of the 16 dB pad's well stood within microvolts of its level, while the comparator's outputs, cmp and
+the line node changed sign from one step to the next through the search, by 10 to 20 uV on the outputs.
+That is the point-to-point ringing of trapezoidal integration, and the Newton failure that ends it is
+named on whichever device last fails its current test, here the well diode with 500 kohm in series. With
+Gear integration the same deck goes to its end in the same time (82 s) with the same code, release and
+ready. cal now integrates with Gear in both its decks, and
+`signoff sim signoff/shimstep.toml cal --corner tt --samples 30` on the extracted core went to its end
+in every sample: code error 0, calibration time 1.70 to 1.80 us and a crossing sigma of 0.098 LSB, so
+calibration_time_mismatch, calibration_code_mismatch and tap_crossing_spread are met (schematic around the
+extracted core, 2026-12-23). The chip bench keeps trapezoidal integration, because Gear damps the
+5.8 GHz burst that its burst error is read from.
+
 Fingers extracted as separate transistors
 -----------------------------------------
 

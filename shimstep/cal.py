@@ -25,17 +25,12 @@ READ_BEFORE = 2e-9  # taps and decisions are read this long before the strobe ed
 # through the ramps. The bench fails if reset is released within a clock period of the clock's start.
 CLOCK_START = 4e-6
 CLOCK_LEAD = 1e-6
-# ngspice lost its step on the p-well diode of an isolated well, with the well's nodes still, at 12.6 to 12.7 us,
-# during the search ("Timestep too small"): samples 10 and 16 at tt with trapezoidal integration, 16 also with
-# Gear, and 12 with a 1 Tohm shunt from every node, which carried 10 and 16 through. With steps of at most 5 ns
-# all three went to their end, with the same release, calibration time and held differences to 0.01 mV. Where
-# such a stop falls also moves with the order of the extracted netlist, which is now fixed. With the reset's
-# ramp-end detector at its first sizes, sample 23 stopped the same way at 12.6 us with 5 ns and went to its end
-# with 4 ns. At its final sizes sample 29 stops with 4 ns, at 12.76 us.
+# Both decks integrate with Gear. With trapezoidal integration the comparator's nodes rang from step to
+# step through the search, and ngspice lost its step on the p-well diode of an isolated well ("Timestep too
+# small", sample 29 at tt at 12.76 us, with the well's nodes still); the pick deck of sample 21 stopped the
+# same way as reset released.
 MOST_STEP = 4e-9
-# The pick deck of sample 21 at tt lost its step in the same way on an isolated well's n-well diode as reset
-# released, at 11.4 us; with Gear integration it went to its end, as with steps of at most 5 ns.
-PICK_METHOD = ".options method=gear"
+METHOD = ".options method=gear"
 
 
 def schedule(clock_start=CLOCK_START):
@@ -64,7 +59,7 @@ def code_levels(bit, vdd):
 
 
 def pick_deck(where, vdd):
-    lines = netlist(schedule(clock_start=2 * PICK_STOP), where, PICK_STOP, TOP, options=PICK_METHOD)
+    lines = netlist(schedule(clock_start=2 * PICK_STOP), where, PICK_STOP, TOP, options=METHOD)
     lines += ["* FORCING", "vforce_replica_off xdut.replica_off 0 dc 0"]
     lines += [f"vforce_comp{bit} xdut.comp{bit} 0 {code_levels(bit, vdd)}" for bit in range(3)]
     lines += [".control", "save v(xdut.rep_tap) v(xdut.ref_tap) v(xdut.rst_n)", f"tran 1n {PICK_STOP:.6g} 0 20n"]
@@ -148,8 +143,8 @@ def main():
 
     # The run ends once ready is fully high, where the code pins have settled too.
     plan = schedule(clock_start(early_release))
-    lines = netlist(plan, where, 40e-6, TOP) + control(NODES, 40e-6, stop_when=f"v(ready) > {0.95 * vdd:.4g}",
-                                                        most_step=MOST_STEP)
+    lines = netlist(plan, where, 40e-6, TOP, options=METHOD)
+    lines += control(NODES, 40e-6, stop_when=f"v(ready) > {0.95 * vdd:.4g}", most_step=MOST_STEP)
     run("\n".join(lines), where, "cal", minutes=30)
     time, wave = read_named(where / "waves.txt")
     release = crossing(time, wave["v(xdut.rst_n)"], vdd / 2)
