@@ -131,8 +131,13 @@ extracted with its fingers merged and the divider set for a pick of 2. The other
 
 At ff_hot_low the reset is still held at the end of the fast deck after the 0.2 us VDDL dip, 32 us after it,
 so por_hold reports that reset is never released and por gives no figure. Every other case of the deck
-released. The cause is not traced yet. With the detector's first sizes the same dip held 15.6 us there, where
-the fast-ramp kill's gate reached only 0.35 V. The slowly recovering dip is missed at every crossing, as at the corners (power_on_reset_slow_recovery on the
+released. The case was run again alone with ngspice, to 120 us, from the folder of
+``signoff sim benches/crossings.toml por --corner ff_hot_low`` (2026-12-23, schematic). The fall of the dip
+drives the fast-ramp sense to its clamp at -0.46 V, and the 1 us return lifts it by about 0.8 V, to only
+0.35 V, so the kill devices hardly conduct. The return then charges slope_l to 0.48 V, the ramp-end detector
+reads it as a slow ramp, and rst_n is released at about 119 us, 78 us after VDDL is back. Reset is held too
+long there, not released early. A clamp that holds the fast-ramp sense near vss as VDDL falls would mend it.
+The slowly recovering dip is missed at every crossing, as at the corners (power_on_reset_slow_recovery on the
 pending list).
 
 Bold figures miss their row. At ff_hot_low, fast transistors at 125 C with bcs resistors, the best code is 0
