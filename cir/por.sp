@@ -36,6 +36,15 @@ xmn_hold node hold vss vss sg13_hv_nmos w=1u l=0.6u as=0.34p ad=0.34p ps=2.68u p
 xc_slope_l1 vddl slope_l cap_cmim w=58u l=58u ; 5 pF, with xc_slope_l2 10.8 nA on a 1 ms ramp to 1.08 V
 xc_slope_l2 vddl slope_l cap_cmim w=58u l=58u ; 5 pF, two as the kit's MIM stops at 8 pF
 xmn_diode_l slope_l slope_l vss vss sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 4 um2 for a mirror mismatch of some 10%, hv for a leak of pA at 125 C
+* A fast VDDL fall drives slope_l far under its rest, and on a slow recovery the diode then needs most of the
+* ramp to reach its slope current. While det is high, xmn_track_l and xr_track pull slope_l up to VDDL, so on
+* a slow recovery the diode is already on when det falls and the slope current takes over. xr_track makes
+* this take some 30 us, so that a dip of a few microseconds that comes back fast leaves the node under its
+* rest and the detector does not hold reset after it. A follower that gives the diode a standing bias of
+* about 1 nA was not used, because near its rest it refills the node with a time constant of C*n*Vt/I, some
+* 0.4 ms, and the fast return of a dip would still lift the node far above its rest.
+xmn_track_l vddl late track vss sg13_hv_nmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; hv for a VDDH gate
+xr_track track slope_l vss rhigh w=0.5u l=50u b=19 ; 3 Mohm, 33 us with the node's 11 pF
 xmn_mirror_l pull slope_l vss vss sg13_hv_nmos w=184u l=2u ng=8 as=48.8p ad=44.2p ps=50.3u pd=3.84u ; 92 times the diode, 1 uA on a 1 ms ramp
 xc_slope_h vddh slope_h cap_cmim w=52u l=52u ; 4 pF, 12 nA on a 1 ms ramp to 3.0 V
 xmn_diode_h slope_h slope_h vss vss sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; as xmn_diode_l
@@ -90,17 +99,18 @@ cw_hold hold vss 2f ; wire estimate
 cw_tap tap vss 2f ; wire estimate
 cw_trig trig vss 1f ; wire estimate, beside xc_wake
 cw_late late vss 2f ; wire estimate
-cw_upper upper vss 1f ; wire estimate, which also stops ngspice losing its step as the trigger flips at ss_cold
-cw_lower lower vss 1f ; wire estimate
+cw_upper upper vss 2f ; wire estimate, with cw_lower and cw_snap at 2 fF so that ngspice keeps its step as the trigger and the detector flip
+cw_lower lower vss 2f ; wire estimate
 cw_slope_l slope_l vss 5f ; wire estimate
 cw_slope_h slope_h vss 5f ; wire estimate
 cw_pull pull vss 3f ; wire estimate
 cw_ramp ramp vss 2f ; wire estimate
 cw_ramp_n ramp_n vss 2f ; wire estimate
 cw_fast fast vss 2f ; wire estimate
-cw_snap snap vss 1f ; wire estimate
+cw_snap snap vss 2f ; wire estimate
 cw_rmid rmid vss 1f ; wire estimate
 cw_stack stack vss 1f ; wire estimate
 cw_armed armed vss 2f ; wire estimate
+cw_track track vss 1f ; wire estimate
 
 .ends por
