@@ -315,6 +315,59 @@ tt, ss_hot and ff_cold (-155.4, -97.2 and -240.4 us) and met at ss_cold (7.2 us)
 attempt on that row. The next is a small standing current in each diode while reset is asserted and a clamp
 that holds the slope node near vss as the supply falls.
 
+In the second attempt on power_on_reset_slow_recovery we did not build the standing bias. Near its rest, a
+follower that gives the diode a current I refills the 11 pF slope node only with a time constant of
+C*n*Vt/I, some 0.4 ms at 1 nA, which is most of the recovery. It would also lift the node far above its rest
+on the fast return of a partial dip, where the fast-ramp kill does not act, because the kill's gate only
+comes back to where the fall took it from. Instead, an hv NMOS switch (xmn_track_l, 0.5 by 1 um) in series
+with 3 Mohm of rhigh (xr_track, about 500 um2) pulls slope_l up to VDDL while det is high. On a slow
+recovery det stays high for some 200 us after the dip, so the diode is well on when det falls and the slope
+current then holds it. The 33 us time constant of xr_track with the node means that a 5 us dip which comes
+back fast lifts the node only part of the way, and it still ends under its rest. The switch alone, without
+xr_track, held reset to the end of the fast deck after four of its five dips at ff_cold.
+
+While the new devices were sized, runs stopped on "Timestep too small" as the Schmitt trigger or the
+detector's output flipped, in the fast deck at tt, ff_cold and ss_cold and in por_recovery at ff_cold and
+ss_cold, each time at another place. The wire loads of upper, lower and snap are now 2 fF, with which most
+of them go to their end. The figures below come from `signoff sim signoff/shimstep.toml por --corner NAME` and
+`signoff sim signoff/shimstep.toml por_recovery --corner NAME` on the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - por.hold_us (us)
+     - 1 ms ramps, VDDH later / VDDL later (us)
+     - por.hold_fast_ramps_and_dips_us (us)
+     - por_recovery.hold_us (us)
+   * - tt
+     - 8.45
+     - 147.7 / 160.1
+     - 8.45
+     - 145.5
+   * - ss_hot
+     - 9.12
+     - 207.4 / 231.0
+     - 9.12
+     - 192.7
+   * - ff_cold
+     - 5.93
+     - 123.9 / 128.6
+     - 5.93
+     - 122.8
+   * - ss_cold
+     - 14.87
+     - 160.1 / 177.0
+     - 14.87
+     - no figure
+
+power_on_reset and power_on_reset_fast are met at all four corners, with the same fast figures as before to
+0.01 us. power_on_reset_slow_recovery is met at tt, ss_hot and ff_cold. At ss_cold the por_recovery run stops
+on "Timestep too small" at 18.7 us, as the trigger flips at start-up before the dip, so the row has no figure
+there and is still missed. A netlist that differed only in the wire loads (cw_upper and cw_snap at 1 fF) went
+to its end at ss_cold with 159.5 us. The planted fault's patched copy now runs to its end at every corner,
+tt included, and misses power_on_reset_fast there (-0.40 us, 2 missed resets).
+
 Operating points slowed by the detector's hysteresis
 ----------------------------------------------------
 
