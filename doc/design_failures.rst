@@ -330,7 +330,7 @@ While the new devices were sized, runs stopped on "Timestep too small" as the Sc
 detector's output flipped, in the fast deck at tt, ff_cold and ss_cold and in por_recovery at ff_cold and
 ss_cold, each time at another place. The wire loads of upper, lower and snap are now 2 fF, with which most
 of them go to their end. The figures below come from `signoff sim signoff/shimstep.toml por --corner NAME` and
-`signoff sim signoff/shimstep.toml por_recovery --corner NAME` on the schematic.
+`signoff sim signoff/shimstep.toml por_recovery --corner NAME` on the schematic of b621bd0, 2026-12-23.
 
 .. list-table::
    :header-rows: 1

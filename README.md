@@ -59,14 +59,18 @@ Blocks outside the core (shifters, detector, comparator, reset, controller) are 
 | gate settling to 10%, worst of 200 samples | 50 ns max | | | | | | | 43.0 | 46.1 | levelshift |
 | reset hold after the later supply, 1 us to 1 ms ramps | 0.2 us min | 8.15 | 8.45 | 9.28 | 9.12 | 5.55 | 5.93 | 15.2 | 14.9 | por |
 | the 1 ms ramps alone, VDDH later / VDDL later | 0.2 us min | | 148 / 160 | | 207 / 229 | | 124 / 129 | | 160 / 176 | por |
-| hold after a dip that recovers at a 1 ms rate (own row) | 0.2 us min | | **-155** | | **-97.2** | | **-240** | | 7.21 | por_recovery |
+| hold after a dip that recovers at a 1 ms rate (own row) | 0.2 us min | | 145.5 | | 192.7 | | 122.8 | | **no figure** | por_recovery |
 | input P1dB at 5.8 GHz (stretch) | 12 dBm min | 16.9 | 17.6 | | | | | | | p1db |
 | comparator offset sigma, 30 samples (own row) | 1.2 mV max | 0.84 | 0.734 | | | | | | | cmpoffset |
 | line return loss at 6 GHz (own row) | 14 dB min | 14.6 | 14.6 | | | | | | | line |
 
 In the ext columns the blocks outside the core are on the schematic too. In the sch columns the reset had
 neither its 1 ms ramps nor its ramp-end detector. Bold figures miss their limit. The burst error and the idle
-current are judged at tt only, and the other corners are printed.
+current are judged at tt only, and the other corners are printed. The cal rows for 30 samples and the por_recovery row
+come from `signoff sim` on the circuit of 8ac7d40 (2026-12-23), not from that CI run: cal with
+`--corner tt --samples 30` after its transient moved to Gear integration, and por_recovery at each corner after
+the reset's second attempt, whose run at ss_cold stopped on "Timestep too small" (Design failures, "Reset
+released early on a 1 ms ramp").
 
 Printed and not judged, ext: the best code at RF is 2, 3, 1 and 3 at tt, ss_hot, ff_cold and ss_cold, the pick
 is 2 at every corner, and the RMS amplitude error with the code held at 2 (precal) is 0.095, 0.137, 0.279 and
