@@ -2,8 +2,10 @@
 * shimstep.por puts the corner's header and the project's cells before it and one of por_fast.sp, por_slow.sp
 * and por_probe.sp after it.
 * No KLU: with it the planted reset fault's run at ss_cold stopped on timestep as VDDL returned from its
-* 5 us dip, and without it the same run goes to its end.
-.options method=gear reltol=1e-4
+* 5 us dip, and without it the same run goes to its end. With the default voltage tolerance of 1 uV, the
+* decks at ss and -40 C stopped on timestep as the trigger flipped or VDDL came back from a dip, each time
+* with the trouble put on a VDDL rail; at 0.1 uV they run to their end.
+.options method=gear reltol=1e-4 vntol=1e-7
 
 * RESET AND ONE T BIT
 * A reset and a detector with their own supplies, as at the top level, and the two shifters of one

@@ -19,7 +19,8 @@ xvddh_first_10us vl_vddh_first_10us vh_vddh_first_10us vddl_vddh_first_10us 0 vd
 
 * DIPS
 * Both supplies up, the word clocked in at 30 us, then VDDL dips to 0 V for 0.2, 1 and 5 us, and to 0.7
-* and 0.6 V for 5 us.
+* and 0.6 V for 5 us. The deck runs to 160 us: at ff, 125 C with bcs resistors the ramp-end detector reads
+* the return of the 0.2 us dip as a slow ramp and holds reset for some 70 us after it, which a shorter deck cut off.
 vl_dip_0v_0p2us vl_dip_0v_0p2us 0 pwl(0 0 1u 0 2u {vdd} 40u {vdd} 40.1u 0 40.3u 0 41.3u {vdd})
 vh_dip_0v_0p2us vh_dip_0v_0p2us 0 pwl(0 0 1u 0 2u {vddh})
 vc_dip_0v_0p2us vc_dip_0v_0p2us 0 pwl(0 0 30u 0 30.002u {vdd} 30.1u {vdd} 30.102u 0)
@@ -53,7 +54,7 @@ xword_dip_0p6v vc_dip_0p6v vddl_dip_0p6v rst_dip_0p6v thru_in_dip_0p6v pad_in_di
 .save v(vddl_vddl_first_1us) v(vddh_vddl_first_1us) v(rst_vddl_first_1us) v(det_vddl_first_1us) v(thru_vddl_first_1us) v(pad_vddl_first_1us) v(vddl_vddl_first_10us) v(vddh_vddl_first_10us) v(rst_vddl_first_10us) v(det_vddl_first_10us) v(thru_vddl_first_10us) v(pad_vddl_first_10us) v(vddl_vddh_first_1us) v(vddh_vddh_first_1us) v(rst_vddh_first_1us) v(det_vddh_first_1us) v(thru_vddh_first_1us) v(pad_vddh_first_1us) v(vddl_vddh_first_10us) v(vddh_vddh_first_10us) v(rst_vddh_first_10us) v(det_vddh_first_10us) v(thru_vddh_first_10us) v(pad_vddh_first_10us) v(vddl_dip_0v_0p2us) v(vddh_dip_0v_0p2us) v(rst_dip_0v_0p2us) v(det_dip_0v_0p2us) v(thru_dip_0v_0p2us) v(pad_dip_0v_0p2us) v(vddl_dip_0v_1us) v(vddh_dip_0v_1us) v(rst_dip_0v_1us) v(det_dip_0v_1us) v(thru_dip_0v_1us) v(pad_dip_0v_1us) v(vddl_dip_0v_5us) v(vddh_dip_0v_5us) v(rst_dip_0v_5us) v(det_dip_0v_5us) v(thru_dip_0v_5us) v(pad_dip_0v_5us) v(vddl_dip_0p7v) v(vddh_dip_0p7v) v(rst_dip_0p7v) v(det_dip_0p7v) v(thru_dip_0p7v) v(pad_dip_0p7v) v(vddl_dip_0p6v) v(vddh_dip_0p6v) v(rst_dip_0p6v) v(det_dip_0p6v) v(thru_dip_0p6v) v(pad_dip_0p6v)
 .control
 set wr_singlescale
-tran 20n 72u
+tran 20n 160u
 wrdata por.txt v(vddl_vddl_first_1us) v(vddh_vddl_first_1us) v(rst_vddl_first_1us) v(det_vddl_first_1us) v(thru_vddl_first_1us) v(pad_vddl_first_1us) v(vddl_vddl_first_10us) v(vddh_vddl_first_10us) v(rst_vddl_first_10us) v(det_vddl_first_10us) v(thru_vddl_first_10us) v(pad_vddl_first_10us) v(vddl_vddh_first_1us) v(vddh_vddh_first_1us) v(rst_vddh_first_1us) v(det_vddh_first_1us) v(thru_vddh_first_1us) v(pad_vddh_first_1us) v(vddl_vddh_first_10us) v(vddh_vddh_first_10us) v(rst_vddh_first_10us) v(det_vddh_first_10us) v(thru_vddh_first_10us) v(pad_vddh_first_10us) v(vddl_dip_0v_0p2us) v(vddh_dip_0v_0p2us) v(rst_dip_0v_0p2us) v(det_dip_0v_0p2us) v(thru_dip_0v_0p2us) v(pad_dip_0v_0p2us) v(vddl_dip_0v_1us) v(vddh_dip_0v_1us) v(rst_dip_0v_1us) v(det_dip_0v_1us) v(thru_dip_0v_1us) v(pad_dip_0v_1us) v(vddl_dip_0v_5us) v(vddh_dip_0v_5us) v(rst_dip_0v_5us) v(det_dip_0v_5us) v(thru_dip_0v_5us) v(pad_dip_0v_5us) v(vddl_dip_0p7v) v(vddh_dip_0p7v) v(rst_dip_0p7v) v(det_dip_0p7v) v(thru_dip_0p7v) v(pad_dip_0p7v) v(vddl_dip_0p6v) v(vddh_dip_0p6v) v(rst_dip_0p6v) v(det_dip_0p6v) v(thru_dip_0p6v) v(pad_dip_0p6v)
 .endc
 .end

@@ -76,10 +76,10 @@ xmn_kill_h slope_h fast vss vss sg13_hv_nmos w=10u l=0.6u as=3.4p ad=3.4p ps=20.
 * SCHMITT TRIGGER
 xmp_s1 upper node vddl vddl sg13_lv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; L 0.5 slows the crowbar on a slow input
 xmp_s2 trig node upper vddl sg13_lv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; as xmp_s1
-xmp_sf upper trig vss vddl sg13_lv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; weak, lifts the falling threshold to half VDDL
+xmp_sf vss trig upper vddl sg13_lv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; weak, lifts the falling threshold to half VDDL
 xmn_s1 lower node vss vss sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; as xmp_s1
 xmn_s2 trig node lower vss sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; as xmp_s1
-xmn_sf lower trig vddl vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; sets the rising threshold
+xmn_sf vddl trig lower vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; sets the rising threshold
 * The trigger output is pulled up with VDDL so that it wakes in reset. Without it, a node left between
 * the two thresholds after a dip kept the old released state.
 xc_wake vddl trig cap_cmim w=7u l=7u ; 74 fF, ten times the node's own load
@@ -97,7 +97,7 @@ xmp_arm armed rst_n vddl vddl sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1
 cw_node node vss 5f ; wire estimate
 cw_hold hold vss 2f ; wire estimate
 cw_tap tap vss 2f ; wire estimate
-cw_trig trig vss 1f ; wire estimate, beside xc_wake
+cw_trig trig vss 5f ; wire estimate: the trigger output runs to four gates and beside xc_wake; at 1 fF ngspice lost its step as the trigger flipped at ss_cold
 cw_late late vss 2f ; wire estimate
 cw_upper upper vss 2f ; wire estimate, with cw_lower and cw_snap at 2 fF so that ngspice keeps its step as the trigger and the detector flip
 cw_lower lower vss 2f ; wire estimate

@@ -28,9 +28,11 @@ CLOCK_LEAD = 1e-6
 # Both decks integrate with Gear. With trapezoidal integration the comparator's nodes rang from step to
 # step through the search, and ngspice lost its step on the p-well diode of an isolated well ("Timestep too
 # small", sample 29 at tt at 12.76 us, with the well's nodes still); the pick deck of sample 21 stopped the
-# same way as reset released.
+# same way as reset released. With Gear and ngspice's 1 uV voltage tolerance the pick decks of tt and of
+# sample 6 still stopped as the reset's trigger flipped at release; a tolerance of 0.1 uV lets Newton settle
+# the trigger's nodes, and the same decks run to their end.
 MOST_STEP = 4e-9
-METHOD = ".options method=gear"
+METHOD = ".options method=gear vntol=1e-7"
 
 
 def schedule(clock_start=CLOCK_START):
