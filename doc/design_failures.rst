@@ -155,6 +155,27 @@ one code either side is the code two away from the best. The sheet still moves t
 whose sheet spreads wider than the kit's corners would miss. A line with less sheet sensitivity (a smaller
 share of switch resistance in the small bits) would add margin.
 
+The crossings then showed the margin gone where bcs passives meet fast or typical transistors: the best code
+is 0 at ff_hot_low and at tt_bcs with VDDH 3.0 V, while it is 3 at ss_hot, ss_cold and with wcs passives
+(Crossings). The row judges the worst of the pick and one code either side, so a fixed pick must lie within
+one code of every best code, and four best codes, 0 to 3, leave no such pick: the pick of 2 puts code 3
+into the row at tt_bcs with VDDH 3.0 V (0.405 dB) and at ff_hot_low (0.429 dB), and a pick of 1 would put
+code 0 into it at ss_cold, where the code two away from the best already gives 0.397 dB.
+
+Why the line follows the sheet, in numbers from a two-port calculation of ideal pads between 50 ohm ports
+(`python3`, 2026-12-23): a matched T-pad's loss is stationary under a common scaling of its arms, because its
+series arms raise the loss with R as much as its shunt arm lowers it, so scaling all arms by 0.9 or 1.1 moves
+an 8 dB pad by 0.020 and 0.017 dB and a 16 dB pad by 0.024 and 0.019 dB. A shunt leg's loss goes as Z0/R, so
+the same scaling moves a 0.5 dB leg to 0.55 or 0.46 dB (11% and 9%). This is the split seen on the extracted
+core: the large bits move about 0.1 dB, the 0.5 and 1 dB shunt bits 11%. No DC ratio on the chip holds the
+50 ohm of the ports, so the calibration cannot cancel it, and the two recorded attempts above moved only the
+pick. A third attempt has to change the line: either the 0.5 and 1 dB bits in a form whose loss is
+stationary in the sheet (a switched T-pad needs 1.4 ohm series arms at 0.5 dB, less than one 300 um switch,
+and each such bit adds two series switches to the reference loss, which is 8.69 dB of 10 at ss_hot on the
+extracted core), or the large pads' arms given switch shares that make them move against the small bits'
+mean in the states the comp section serves, with the replica drawn to match. Each redraws the core and sets
+the trims again on the extracted netlist. Neither is built, and the crossing rows stay on the pending list.
+
 DC pick one code above the search
 ---------------------------------
 
@@ -368,6 +389,92 @@ there and is still missed. A netlist that differed only in the wire loads (cw_up
 to its end at ss_cold with 159.5 us. The planted fault's patched copy now runs to its end at every corner,
 tt included, and misses power_on_reset_fast there (-0.40 us, 2 missed resets).
 
+That stop, and the cal stops of the next CI run, are traced in "Steps lost as the reset's trigger flipped"
+below. With the fix there, `signoff sim signoff/shimstep.toml por por_recovery --corner tt,ss_hot,ff_cold,ss_cold`
+on the schematic of the circuit committed as 0a610c4 (2026-12-23) gives por_recovery.hold_us of 145.8, 192.5,
+122.8 and 159.7 us, so power_on_reset_slow_recovery is met at all four corners. por gives the fast-ramp and
+dip holds of the table above to 0.01 us, and 1 ms ramps held 148.1 / 160.5, 207.1 / 231.0, 123.9 / 128.6 and
+160.1 / 177.0 us (VDDH later / VDDL later). The row is met at its second attempt.
+
+Steps lost as the reset's trigger flipped
+----------------------------------------
+
+The clean-clone CI run of d5f09e0 (2026-12-23) ended SIGNOFF FAIL: the cal pick decks at tt and in sample 6
+stopped on "Timestep too small" at 11.38 us, as reset was released, with the trouble put on the p-well diode
+of the first drawn well. The chip runs and the other 32 cal runs went to their end. por_recovery at ss_cold
+had stopped the same way at 18.7 us as the trigger flipped at start-up, and every run of this kind put the
+trouble on a node that stood still: a VDDL rail behind its 1 ohm source, a well diode, a flip-flop node.
+
+Each run was taken again with ngspice alone from a copy of its folder, with one change at a time. Most
+single changes let one run through and stopped another: wire loads of 3 or 5 fF on trig, 5 fF on stack or
+track, the trigger's feedback devices with source and drain swapped, 2 ohm supply sources, rshunt, trtol=1,
+itl4=100, a 5 ns step limit. With 5 fF on trig, the cal pick decks and por_recovery at ss_cold ran through, but
+the fast deck at ss_cold stopped at 63.1 us, again as the trigger flipped. Before each stop, rst_n drifted a
+few microvolts under vss while the trigger's output started to fall. Newton's voltage tolerance is 1 uV, so
+an iteration could be taken as settled while the trigger's high-gain nodes, in weak inversion at -40 C, were
+not. With vntol at 0.1 uV the cal pick decks of tt and sample 6, the fast deck at ss_cold and at the ss_bcs
+crossing, and por_recovery at ss_bcs, all of which had stopped, ran to their end, and the pick deck at tt took
+17 s where its stopped run had taken 31 s.
+
+The clean-clone CI run of 0a610c4, with vntol=1e-7 in the por and cal decks, then stopped in two other
+places: the cal transient of sample 10 at 13.15 us in the search, and the planted reset fault's patched copy
+in the fast deck at tt at 11.6 us. Without vntol the same sample 10 deck ran to its end, and
+`signoff sim signoff/shimstep.toml cal` at tt with 30 samples and at ss_hot, ff_cold and ss_cold ran all 34
+decks to their end on this circuit (code error 0 in each, tap crossing sigma 0.083 LSB, 2026-12-23). The cal
+decks therefore keep ngspice's tolerances with Gear integration.
+
+For the reset's decks the stops were then counted rather than chased one at a time. por_recovery at ss_cold
+and at the ss_bcs crossing was run with eleven values of one wire load (cw_rmid, 1.0 to 2.0 fF) under each
+set of options, 22 runs a set, with ngspice alone from copies of the signoff folders:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Options added to Gear and reltol=1e-4
+     - Runs stopped of 22
+   * - none
+     - 8
+   * - vntol=1e-7
+     - 7
+   * - abstol=1e-14
+     - 7
+   * - vntol=1e-7, abstol=1e-14
+     - 3
+   * - vntol=1e-7, abstol=1e-14, trtol=1
+     - 1
+   * - a 20 ns step limit in place of 0.2 us
+     - 3
+   * - trtol=1
+     - 2
+   * - vntol=1e-7, trtol=1
+     - 2
+   * - vntol=1e-7, chgtol=1e-16
+     - 1
+   * - vntol=1e-7, chgtol=1e-17
+     - 2
+   * - chgtol=1e-17
+     - 0
+   * - chgtol=1e-17, trtol=1
+     - 0
+   * - vntol=1e-7, chgtol=1e-17, trtol=1
+     - 0
+
+Almost every stop fell where the ramp-end detector released, at 521 or 549 us, and the waves up to it show
+the node between the two series PMOS of the output NOR at 0.2 V with both devices in weak inversion at
+-40 C. ngspice's charge tolerance of 1e-14 C is more than the whole charge of a node of a few
+femtofarads, so its truncation error could not limit the step there. With chgtol at 1e-17 C those nodes
+count, and trtol=1 asks seven times less error of every node. The reset's decks now set vntol=1e-7,
+chgtol=1e-17 and trtol=1. The trigger's feedback devices are written with their sources on the side that
+drives them, which is the same device to the model, and trig has 5 fF of wire load, as its output runs to four
+gates beside xc_wake; these two changes were kept from the search above.
+
+With these options `signoff sim signoff/shimstep.toml por por_recovery` at tt, ss_hot, ff_cold and ss_cold,
+`signoff sim benches/crossings.toml por por_recovery` at the four crossings, and `signoff sim` of por on a
+copy patched with the planted reset fault at the four corners all ran to their end (2026-12-23, schematic);
+the fault misses power_on_reset_fast at each corner. The cost is time: the fast deck at tt took 490 s, against
+314 s with chgtol alone. The options do not make a stop impossible, and a run that stops on timestep is
+still a failed run.
+
 Operating points slowed by the detector's hysteresis
 ----------------------------------------------------
 
@@ -385,8 +492,8 @@ Transient stopped on an isolbox diode
 
 With the KLU solver in the chip and cal decks, the clean-clone CI run's chip bench at ff_cold stopped at 17.5 us
 ("Timestep too small ... trouble with xdut.xline.xcore.xwell0.xdpwdnw", the p-well diode of the first drawn
-well), and cal at the ss_bcs crossing stopped the same way at 10.9 us; without KLU that cal run met (Crossings). The same chip deck at ff_cold, run by
-hand from the CI run's folder, got past that point both without KLU and with KLU and Gear integration. KLU also
+well), and cal at the ss_bcs crossing stopped the same way at 10.9 us; without KLU that cal run met (Crossings). The same chip deck at ff_cold, run with
+ngspice alone from the CI run's folder, got past that point both without KLU and with KLU and Gear integration. KLU also
 made the run's memory grow faster (12.3 GB after 32 minutes against 7.8 GB without it). The chip and cal decks
 no longer use KLU; the line's operating-point decks keep it, where it gave the same S-parameters to 1e-11.
 The run without KLU at ff_cold went to its end in 2207 s with a peak of 9.06 GB. Its waves, read with

@@ -388,8 +388,12 @@ decks of the detector with the trigger replaced by a source.
      - The por bench gains that case (dip_0p6v_slow: 0.6 V for 5 us, back at a 1 ms ramp's rate).
        It is a bench of its own, por_recovery, held to the project's row power_on_reset_slow_recovery. It holds
        7.2 us at ss_cold and is missed at tt (-155.4 us), ss_hot (-97.2 us) and ff_cold (-240.4 us), as the
-       reviewer found. The reviewer's fix, a standing bias in each diode and a clamp on the slope node as the
-       supply falls, is not built yet, and the row is on the pending list.
+       reviewer found. The reviewer's standing bias was not built: near its rest it refills the node too
+       slowly (Design failures, "Reset released early on a 1 ms ramp"). Instead slope_l is pulled up to VDDL
+       through 3 Mohm while det is high. `signoff sim signoff/shimstep.toml por_recovery` on the schematic of
+       0a610c4 holds 145.8, 192.5, 122.8 and 159.7 us at tt, ss_hot, ff_cold and ss_cold, and
+       `signoff sim benches/crossings.toml por_recovery` 159.0 to 159.3 us at the crossings ss_cold_3v0 and
+       ff_wcs, 135.1 us at ff_hot_low and 131.8 us at ss_bcs. The row is met.
      - por_recovery at every corner (power_on_reset_slow_recovery)
    * - 31
      - 10 to 20 mV of ripple at 100 kHz to 1 MHz on a 1 ms ramp dips the mirror current under the resistor's

@@ -28,11 +28,12 @@ CLOCK_LEAD = 1e-6
 # Both decks integrate with Gear. With trapezoidal integration the comparator's nodes rang from step to
 # step through the search, and ngspice lost its step on the p-well diode of an isolated well ("Timestep too
 # small", sample 29 at tt at 12.76 us, with the well's nodes still); the pick deck of sample 21 stopped the
-# same way as reset released. With Gear and ngspice's 1 uV voltage tolerance the pick decks of tt and of
-# sample 6 still stopped as the reset's trigger flipped at release; a tolerance of 0.1 uV lets Newton settle
-# the trigger's nodes, and the same decks run to their end.
+# same way as reset released. The pick decks of tt and of sample 6 stopped again as the reset's trigger
+# flipped at release, and with the trigger's present wiring they run to their end. A voltage tolerance of
+# 0.1 uV, which the reset's own decks use, made the transient of sample 10 stop in the search, so these decks
+# keep ngspice's 1 uV (Design failures, "Steps lost as the reset's trigger flipped").
 MOST_STEP = 4e-9
-METHOD = ".options method=gear vntol=1e-7"
+METHOD = ".options method=gear"
 
 
 def schedule(clock_start=CLOCK_START):
