@@ -50,10 +50,12 @@ Status
 ------
 
 The whole target ran on 2026-12-23, its first command split by bench. sparam, levelshift and cmpoffset ran
-on commit 2cfdbe0, whose line, replica, comparator and shifters are those of 7b0746a. cal, por and
-por_recovery ran again on the circuit of 7b0746a, with the reset's ramp-end detector at its final sizes, as
-``signoff sim benches/crossings.toml cal`` and ``... por por_recovery`` with the same corners. The core is
-extracted with its fingers merged and the divider set for a pick of 2. The other blocks are on the schematic.
+on commit 2cfdbe0, whose line, replica, comparator and shifters are those of 7b0746a. cal ran again on the
+circuit of 7b0746a, with the reset's ramp-end detector at its first final sizes, as
+``signoff sim benches/crossings.toml cal`` with the same corners, and por and por_recovery ran a third time on
+aff353c (below the table). The core is extracted with its fingers merged and the divider set for a pick of 2.
+The other blocks are on the schematic. The cal figures come from a reset without the slope_l pull-up of
+b621bd0 and without the trigger's present wire load, and were not run again.
 
 .. list-table::
    :header-rows: 1
@@ -109,36 +111,42 @@ extracted with its fingers merged and the divider set for a pick of 2. The other
      - 0.099 mV, 0.953
      - 0.098 mV, 0.950
    * - por, hold over the fast ramps and dips (us, 0.2 min)
-     - 16.29
-     - **no figure**
-     - 8.06
-     - 7.76
+     - 16.31
+     - 3.31
+     - 8.07
+     - 7.77
    * - por, 1 ms ramps with VDDH later and VDDL later (us)
-     - 158.3, 176.1
-     - **no figure**
-     - 133.1, 140.3
-     - 162.6, 177.1
+     - 158.7, 176.8
+     - 145.6, 150.4
+     - 133.5, 141.2
+     - 162.8, 177.7
    * - por, release margin (V), missed resets, overlap, safe-state errors
      - 0.241, 0, 0, 0
-     - **no figure**
+     - 0.494, 0, 0, 0
      - 0.244, 0, 0, 0
      - 0.717, 0, 0, 0
    * - por_recovery, hold after the slowly recovering dip (us, 0.2 min)
-     - **-35.7**
-     - **-192.0**
-     - **-44.2**
-     - **-268.5**
+     - 159.3
+     - 135.1
+     - 131.8
+     - 159.3
 
-At ff_hot_low the reset is still held at the end of the fast deck after the 0.2 us VDDL dip, 32 us after it,
-so por_hold reports that reset is never released and por gives no figure. Every other case of the deck
-released. The case was run again alone with ngspice, to 120 us, from the folder of
+The por and por_recovery rows are from ``signoff sim benches/crossings.toml por por_recovery`` with the same
+corners, run again on the reset of aff353c (2026-12-23, schematic), after the reset's second attempt on the
+slowly recovering dip and with the fast deck run to 160 us. The slowly recovering dip is now held at every
+crossing.
+
+In the first run of the target, at ff_hot_low the reset was still held at the end of the fast deck, then 72 us
+long, 32 us after the 0.2 us VDDL dip, so por_hold reported that reset was never released and por gave no
+figure. The case was run again alone with ngspice, to 120 us, from the folder of
 ``signoff sim benches/crossings.toml por --corner ff_hot_low`` (2026-12-23, schematic). The fall of the dip
 drives the fast-ramp sense to its clamp at -0.46 V, and the 1 us return lifts it by about 0.8 V, to only
 0.35 V, so the kill devices hardly conduct. The return then charges slope_l to 0.48 V, the ramp-end detector
 reads it as a slow ramp, and rst_n is released at about 119 us, 78 us after VDDL is back. Reset is held too
-long there, not released early. A clamp that holds the fast-ramp sense near vss as VDDL falls would mend it.
-The slowly recovering dip is missed at every crossing, as at the corners (power_on_reset_slow_recovery on the
-pending list).
+long there, not released early, and the specification bounds only the least hold. The fast deck now runs to
+160 us, and in the run above the 0.2 us dip holds 68.3 us at ff_hot_low, the 0.7 and 0.6 V dips 24.6 and
+48.6 us, and the other cases 3.3 to 5.6 us. A clamp that holds the fast-ramp sense near vss as VDDL falls
+would shorten these holds; it is not built.
 
 Bold figures miss their row. At ff_hot_low, fast transistors at 125 C with bcs resistors, the best code is 0
 and the pick 2, so pick_offset and rms_amplitude_error are missed there. The pick follows the switches and the
@@ -166,4 +174,4 @@ two move apart by two codes. The sheet command gave, with typical transistors:
 
 The rppd sheet alone moves the best code from 1 to 3, and with VDDH 3.0 V from 0 to 3. The four CI corners meet
 the rows, the bcs conditions outside them do not, and these misses are on the pending list
-(crossing_ff_hot_low, crossing_tt_bcs, crossing_slow_recovery).
+(crossing_ff_hot_low, crossing_tt_bcs).
