@@ -4,7 +4,7 @@
 * No KLU: with it the planted reset fault's run at ss_cold stopped on timestep as VDDL returned from its
 * 5 us dip, and without it the same run goes to its end. The decks at ss and -40 C stopped on timestep as the
 * trigger or the ramp-end detector flipped, where nodes of a few fF hold less charge than ngspice's default
-* charge tolerance of 1e-14 C and so never limited the step. With chgtol=1e-17, trtol=1 and vntol=1e-7 the
+* charge tolerance of 1e-14 C and so could not limit the step. With chgtol=1e-17, trtol=1 and vntol=1e-7 the
 * counted runs went to their end (Design failures, "Steps lost as the reset's trigger flipped").
 .options method=gear reltol=1e-4 vntol=1e-7 chgtol=1e-17 trtol=1
 

@@ -20,7 +20,8 @@ xvddh_first_10us vl_vddh_first_10us vh_vddh_first_10us vddl_vddh_first_10us 0 vd
 * DIPS
 * Both supplies up, the word clocked in at 30 us, then VDDL dips to 0 V for 0.2, 1 and 5 us, and to 0.7
 * and 0.6 V for 5 us. The deck runs to 160 us: at ff, 125 C with bcs resistors the ramp-end detector reads
-* the return of the 0.2 us dip as a slow ramp and holds reset for some 70 us after it, which a shorter deck cut off.
+* the return of the 0.2 us dip as a slow ramp and holds reset for some 70 us after it, which a deck of 72 us
+* cut off.
 vl_dip_0v_0p2us vl_dip_0v_0p2us 0 pwl(0 0 1u 0 2u {vdd} 40u {vdd} 40.1u 0 40.3u 0 41.3u {vdd})
 vh_dip_0v_0p2us vh_dip_0v_0p2us 0 pwl(0 0 1u 0 2u {vddh})
 vc_dip_0v_0p2us vc_dip_0v_0p2us 0 pwl(0 0 30u 0 30.002u {vdd} 30.1u {vdd} 30.102u 0)

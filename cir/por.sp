@@ -97,7 +97,7 @@ xmp_arm armed rst_n vddl vddl sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1
 cw_node node vss 5f ; wire estimate
 cw_hold hold vss 2f ; wire estimate
 cw_tap tap vss 2f ; wire estimate
-cw_trig trig vss 5f ; wire estimate: the trigger output runs to four gates and beside xc_wake; at 1 fF ngspice lost its step as the trigger flipped at ss_cold
+cw_trig trig vss 5f ; wire estimate: trig runs to four gates and past xc_wake; at 1 fF ngspice lost its step as the trigger flipped at ss_cold
 cw_late late vss 2f ; wire estimate
 cw_upper upper vss 2f ; wire estimate, with cw_lower and cw_snap at 2 fF so that ngspice keeps its step as the trigger and the detector flip
 cw_lower lower vss 2f ; wire estimate
