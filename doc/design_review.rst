@@ -229,8 +229,8 @@ fix and its test or run.
        VDDH sense trips at 2.16 to 2.73 V over the corners. The node is emptied through an NMOS on det in a
        partial dip. The bench adds 1 ms ramps in both orders and dips to 0.6 and 0.7 V after a word that
        selects the pad is clocked in. Reset is still released before the later supply reaches 90% on the
-       1 ms ramps (power_on_reset missed by 135 to 280 us over the corners, on the pending list): no
-       threshold under a supply's minimum reaches 90% of a 1.32 V or 3.6 V supply.
+       1 ms ramps (power_on_reset missed by 135 to 280 us over the corners at the time): no threshold under
+       a supply's minimum reaches 90% of a 1.32 V or 3.6 V supply. The ramp-end detector of row 26 met it.
      - por at every corner (power_on_reset, power_on_reset_fast met at 5.9 to 14.9 us, release_margin_v
        0.09 to 0.16 V over the level from which a shifter switches, missed_resets 0 in the partial dips),
        tests/test_por_hold.py
@@ -336,8 +336,10 @@ bench was run on it. The reviewer worked the cases through without a simulator a
      - No sense threshold under a supply's minimum can hold reset to 90% of a supply that ends at 1.32 or
        3.6 V on a 1 ms ramp, so the 1 ms hold must stay reported as missed and not folded into the fast cases.
      - serious
-     - power_on_reset keeps every case, the 1 ms ramps included, and stays missed on the pending list. The
-       fast ramps and dips are held to the same bar in a row of the project's own, power_on_reset_fast.
+     - power_on_reset keeps every case, the 1 ms ramps included. It stayed missed until the ramp-end detector
+       (Design failures, "Reset released early on a 1 ms ramp"); in the clean-clone CI run of aff353c the 1 ms
+       ramps hold 124 to 231 us past the later supply's 90% and the row is met. The fast ramps and dips are
+       held to the same bar in a row of the project's own, power_on_reset_fast.
      - por at every corner (hold_us, hold_fast_ramps_and_dips_us)
    * - 27
      - The detector's margin over the level at which a shifter stops switching is smallest at ss, -40 C and
