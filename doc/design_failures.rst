@@ -408,13 +408,13 @@ trouble on a node that stood still: a VDDL rail behind its 1 ohm source, a well 
 Each run was taken again with ngspice alone from a copy of its folder, with one change at a time. Most
 single changes let one run through and stopped another: wire loads of 3 or 5 fF on trig, 5 fF on stack or
 track, the trigger's feedback devices with source and drain swapped, 2 ohm supply sources, rshunt, trtol=1,
-itl4=100, a 5 ns step limit. With 5 fF on trig, the cal pick decks and por_recovery at ss_cold ran through, but
+a 5 ns step limit; itl4=100 changed nothing. With 5 fF on trig, the cal pick decks and por_recovery at ss_cold ran through, but
 the fast deck at ss_cold stopped at 63.1 us, again as the trigger flipped. Before each stop, rst_n drifted a
 few microvolts under vss while the trigger's output started to fall. Newton's voltage tolerance is 1 uV, so
 an iteration could be taken as settled while the trigger's high-gain nodes, in weak inversion at -40 C, were
-not. With vntol at 0.1 uV the cal pick decks of tt and sample 6, the fast deck at ss_cold and at the ss_bcs
-crossing, and por_recovery at ss_bcs, all of which had stopped, ran to their end, and the pick deck at tt took
-17 s where its stopped run had taken 31 s.
+not. With vntol at 0.1 uV the cal pick deck of tt, the fast deck at ss_cold and at the ss_bcs crossing, and
+por_recovery at ss_bcs, all of which had stopped, ran to their end, and the pick deck at tt took 17 s where
+its stopped run had taken 31 s; the pick deck of sample 6 was not run with vntol.
 
 The clean-clone CI run of 0a610c4, with vntol=1e-7 in the por and cal decks, then stopped in two other
 places: the cal transient of sample 10 at 13.15 us in the search, and the planted reset fault's patched copy
