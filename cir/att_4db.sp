@@ -4,7 +4,7 @@
 xm_thru_in in gt_in mid body_thru_in sg13_hv_nmos w=300u l=0.45u ng=30 as=57p ad=57p ps=31.4u pd=31.4u ; reference-state loss budget, L 0.45 with no DC across
 xm_thru_out mid gt_out out body_thru_out sg13_hv_nmos w=300u l=0.45u ng=30 as=57p ad=57p ps=31.4u pd=31.4u ; matches the input switch
 xm_thru_shunt mid gp_sh vss body_thru_shunt sg13_hv_nmos w=50u l=0.45u ng=5 as=9.5p ad=9.5p ps=21.9u pd=21.9u ; grounds the off through path
-xc_mid mid vss cap_cmim w=9.305u l=9.305u ; 131.4 fF delays the through path, pad state at -0.6 deg on the extracted core
+xc_mid mid vss cap_cmim w=9.305u l=9.305u ; 131.4 fF delays the through path, pad state within 0.2 deg of it on the extracted core
 
 * PAD PATH
 xm_pad_in in gp_in pad_a body_pad_in sg13_hv_nmos w=300u l=0.45u ng=30 as=57p ad=57p ps=31.4u pd=31.4u ; as wide as the through switches, so that on-resistance shifts cancel between the paths

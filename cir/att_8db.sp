@@ -4,13 +4,13 @@
 xm_thru_in in gt_in mid body_thru_in sg13_hv_nmos w=300u l=0.45u ng=30 as=57p ad=57p ps=31.4u pd=31.4u ; reference-state loss budget, L 0.45 with no DC across
 xm_thru_out mid gt_out out body_thru_out sg13_hv_nmos w=300u l=0.45u ng=30 as=57p ad=57p ps=31.4u pd=31.4u ; matches the input switch
 xm_thru_shunt mid gp_sh vss body_thru_shunt sg13_hv_nmos w=100u l=0.45u ng=10 as=19p ad=19p ps=23.8u pd=23.8u ; grounds the off through path, leakage held under 0.05 dB
-xc_mid mid vss cap_cmim w=5.395u l=5.395u ; 44.5 fF delays the through path, pad state at -0.6 deg on the extracted core
+xc_mid mid vss cap_cmim w=5.395u l=5.395u ; 44.5 fF delays the through path, pad state at -0.6 to -1.3 deg on the extracted core
 
 * PAD PATH
 xm_pad_in in gp_in pad_a body_pad_in sg13_hv_nmos w=300u l=0.45u ng=30 as=57p ad=57p ps=31.4u pd=31.4u ; as wide as the through switches, so that on-resistance shifts cancel between the paths
-xr_series_in pad_a pad_c vss rppd w=40u l=2.973u b=0 ; series arm, all rppd so that the pad scales with the sheet
-xr_series_out pad_c pad_b vss rppd w=40u l=2.973u b=0 ; series arm, all rppd so that the pad scales with the sheet
-xr_shunt pad_c vss vss rppd w=20u l=3.345u b=0 ; shunt arm, 0.3 dB light at 5.5 GHz in the line on the extracted core
+xr_series_in pad_a pad_c vss rppd w=40u l=3.865u b=0 ; 1.3 times the matched arm, so that the step rises with the rppd sheet
+xr_series_out pad_c pad_b vss rppd w=40u l=3.865u b=0 ; 1.3 times the matched arm, so that the step rises with the rppd sheet
+xr_shunt pad_c vss vss rppd w=20u l=4.305u b=0 ; shunt arm, 0.3 dB light at 5.5 GHz in the line on the extracted core
 xm_pad_out pad_b gp_out out body_pad_out sg13_hv_nmos w=300u l=0.45u ng=30 as=57p ad=57p ps=31.4u pd=31.4u ; matches the input switch
 
 * GATE RESISTORS

@@ -35,7 +35,7 @@ box at y = 0, so all wells line up.
   the array's centre as its centroid. A 10 um dummy on vss ends each row. The switches of both arms sit under
   the array, the power switch and the divider's mid switch over it, and the comp copy under the tracks.
 
-The cell is 970.5 um by 155.3 um (150,764 um2, the figure ``core.area_um2`` of ``signoff run signoff/core.toml``).
+The cell is 960.3 um by 155.3 um (149,170 um2, the figure ``core.area_um2`` of ``signoff run signoff/core.toml``).
 
 Ports
 -----
@@ -171,9 +171,13 @@ netlist at tt, each in both the schematic and the drawing:
    * - xc_mid of the 2, 4 and 8 dB bits, xc_pad_in and xc_pad_out of the 16 dB bit
      - each pad state 0.6 deg behind its through state, against the shunt bits' lead
      - 270.7, 131.4 and 44.5 fF, and 16.6 fF each
+   * - xr_series_in and xr_series_out of the 2, 8 and 16 dB T-pads
+     - 1.3 times the matched arm, so that the steps hold or rise with the rppd sheet (Design failures,
+       "Calibration blind to the rppd sheet")
+     - l 4.03, 3.865 and 3.24 um
    * - xr_shunt of the 2, 4, 8 and 16 dB T-pads
-     - 2 and 4 dB on their steps, 8 and 16 dB 0.30 dB light
-     - l 7.12, 3.59, 3.345 and 2.27 um
+     - 2 and 4 dB on their steps, 8 and 16 dB light enough that the best code is 2 at tt
+     - l 9.605, 3.59, 4.305 and 2.945 um
    * - xr_leg of the 0.5 and 1 dB bits
      - their steps
      - l 4.415 and 2.86 um (about 340 and 150 ohm with the switch)
@@ -188,8 +192,8 @@ Results
 -------
 
 The sparam bench on the extracted core, with its fingers merged and the divider set for a pick of 2
-(`signoff sim signoff/shimstep.toml sparam --corner tt` and `--corner ss_hot,ff_cold,ss_cold`, 2026-12-23),
-gave:
+and the large pads drawn off match (`signoff sim benches/crossings.toml sparam --corner
+tt,ss_hot,ff_cold,ss_cold,...`, 2026-12-24), gave:
 
 .. list-table::
    :header-rows: 1
@@ -202,46 +206,45 @@ gave:
      - ss_cold
      - limit
    * - reference loss at 6 GHz (dB)
-     - 6.89
-     - 8.69
-     - 5.87
-     - 6.29
+     - 6.94
+     - 8.74
+     - 5.93
+     - 6.34
      - 10 max
    * - return loss (dB)
-     - 19.2
-     - 22.0
-     - 17.9
-     - 17.2
+     - 19.5
+     - 16.8
+     - 17.7
+     - 16.8
      - 10 min
    * - RMS amplitude error (dB)
-     - 0.198
-     - 0.245
-     - 0.394
-     - 0.397
+     - 0.222
+     - 0.190
+     - 0.296
+     - 0.296
      - 0.4 max
    * - RMS phase error (deg)
-     - 1.95
-     - 3.66
-     - 1.40
-     - 2.32
+     - 2.00
+     - 2.00
+     - 3.16
+     - 1.79
      - 6 max
    * - DC pick, best code at RF
      - 2, 2
-     - 2, 3
-     - 2, 1
+     - 2, 2
+     - 2, 2
      - 2, 3
      - 1 LSB apart
 
-The amplitude error row takes the worst of the pick and one code either side. At the pick alone it is 0.095 dB
-over the 64 states at tt. The best code moves with the rppd sheet, which the replica cannot see (Design
-failures, "Calibration blind to the rppd sheet"), from 1 at ff_cold, which holds bcs resistors, to 3 at ss_hot
-and ss_cold. With the pick in the middle, the code two away from the best sets the row at ff_cold and ss_cold,
-with 0.006 and 0.003 dB of margin.
+The amplitude error row takes the worst of the pick and one code either side. At the pick alone it is 0.093 dB
+over the states that use the comp legs at tt. The best code still moves with the rppd sheet, which the replica
+cannot see, but the off-match large pads hold it between 1 and 3 at every corner and crossing (Design failures,
+"Calibration blind to the rppd sheet"), where it ran from 0 to 3 before. The worst figure, 0.319 dB, is at the
+ff_hot_low crossing.
 
-The phase error is largest at ss_hot, where the switches' higher on-resistance lags the through paths more. At
-code 3, the pick before the divider moved, the 2 dB state moved from -0.6 and -0.4 deg at tt (5 and 6 GHz) to
-+1.1 and +1.9 deg, and the 4 dB state from -0.5 and -0.7 deg to +0.2 and +0.6 deg, which adds to the shunt
-bits' lead.
+The phase error is largest at ff_cold. The off-match pads lag their through states by up to 1.8 deg at tt, and
+the shunt bits lead theirs by 1 to 2 deg.
 
-The schematic alone at tt (the same bench with the core on ``cir/core.sp``) gives 6.43 dB of reference loss,
-15.9 dB of return loss, 0.618 dB of RMS amplitude error, 9.84 deg of RMS phase error and a best code of 1.
+The schematic alone at tt (the same bench with the core on ``cir/core.sp``) gives 6.46 dB of reference loss,
+15.3 dB of return loss, 0.412 dB of RMS amplitude error, 8.78 deg of RMS phase error and a best code of 1
+(`signoff sim signoff/shimstep.toml sparam --corner tt --schematic`, 2026-12-24).

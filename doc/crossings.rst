@@ -49,13 +49,11 @@ The make target's commands are
 Status
 ------
 
-The whole target ran on 2026-12-23, its first command split by bench. sparam, levelshift and cmpoffset ran
-on commit 2cfdbe0, whose line, replica, comparator and shifters are those of 7b0746a. cal ran again on the
-circuit of 7b0746a, with the reset's ramp-end detector at its first final sizes, as
-``signoff sim benches/crossings.toml cal`` with the same corners, and por and por_recovery ran a third time on
-aff353c (below the table). The core is extracted with its fingers merged and the divider set for a pick of 2.
-The other blocks are on the schematic. The cal figures come from a reset without the slope_l pull-up of
-b621bd0 and without the trigger's present wire load, and were not run again.
+The whole target ran on 2026-12-23, its first command split by bench. levelshift and cmpoffset ran on commit
+2cfdbe0, and the shifters and comparator have not changed since. por and por_recovery ran a third time on
+aff353c (below the table). sparam and cal ran again on 2026-12-24 on the line whose large pads are drawn off
+match and the replica scaled with them, as ``signoff sim benches/crossings.toml sparam`` and ``cal`` at these
+corners. The core is extracted with its fingers merged, and the other blocks are on the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -67,39 +65,39 @@ b621bd0 and without the trigger's present wire load, and were not run again.
      - ff_wcs
    * - sparam, pick and best code at RF
      - 2, 3
-     - **2, 0**
      - 2, 1
-     - 2, 3
+     - 2, 2
+     - 2, 2
    * - sparam, RMS amplitude error (dB, 0.4 max)
-     - 0.381
-     - **0.429**
-     - 0.398
-     - 0.314
+     - 0.279
+     - 0.319
+     - 0.296
+     - 0.205
    * - sparam, RMS phase error (deg, 6 max)
-     - 2.42
-     - 2.06
-     - 1.28
-     - 2.88
+     - 1.76
+     - 2.23
+     - 2.91
+     - 1.78
    * - sparam, return loss (dB, 10 min)
-     - 17.5
-     - 22.1
+     - 17.1
+     - 22.4
      - 18.8
-     - 19.5
+     - 17.3
    * - sparam, reference loss at 6 GHz (dB, 10 max)
-     - 6.50
-     - 7.95
-     - 6.43
-     - 7.54
+     - 6.54
+     - 8.01
+     - 6.48
+     - 7.59
    * - cal, code against the DC pick, crossing, time after release
-     - 2, 2, 2.49, 1.80 us
-     - 2, 2, 2.62, 1.80 us
-     - 2, 2, 2.53, 1.80 us
-     - 2, 2, 2.54, 1.80 us
+     - 2, 2, 2.47, 1.80 us
+     - 2, 2, 2.58, 1.80 us
+     - 2, 2, 2.50, 1.80 us
+     - 2, 2, 2.51, 1.80 us
    * - cal, deciding trials held (mV)
-     - +2.71, -2.77
-     - +3.26, -1.79
-     - +2.81, -2.49
-     - +3.49, -2.98
+     - +2.70, -3.12
+     - +3.27, -2.15
+     - +2.79, -2.82
+     - +3.55, -3.45
    * - levelshift, failures and settling (ns, 50 max at ss_cold)
      - 0, 40.4
      - 0, 22.2
@@ -148,10 +146,10 @@ long there, not released early, and the specification bounds only the least hold
 48.6 us, and the other cases 3.3 to 5.6 us. A clamp that holds the fast-ramp sense near vss as VDDL falls
 would shorten these holds; it is not built.
 
-Bold figures miss their row. At ff_hot_low, fast transistors at 125 C with bcs resistors, the best code is 0
-and the pick 2, so pick_offset and rms_amplitude_error are missed there. The pick follows the switches and the
-best code the rppd sheet (Design failures, "Calibration blind to the rppd sheet"), and at this crossing the
-two move apart by two codes. The sheet command gave, with typical transistors:
+The sparam rows come from the line whose large pads are drawn off match, the third attempt in Design failures,
+"Calibration blind to the rppd sheet" (``signoff sim benches/crossings.toml sparam`` at these corners,
+2026-12-24, extracted core). On the line before it, ff_hot_low had a best code of 0 against the pick of 2 and
+missed rms_amplitude_error with 0.429 dB. Every sparam figure now meets its row at every crossing. The sheet command gave, with typical transistors:
 
 .. list-table::
    :header-rows: 1
@@ -161,17 +159,17 @@ two move apart by two codes. The sheet command gave, with typical transistors:
      - RMS amplitude error (dB)
    * - tt_bcs
      - 2, 1
-     - **0.401**
+     - 0.298
    * - tt_bcs at VDDH 3.0 V
-     - **2, 0**
-     - **0.405**
+     - 2, 1
+     - 0.301
    * - tt_wcs
-     - 2, 3
-     - 0.353
+     - 2, 2
+     - 0.248
    * - tt_wcs at VDDH 3.0 V
-     - 2, 3
-     - 0.340
+     - 2, 2
+     - 0.235
 
-The rppd sheet alone moves the best code from 1 to 3, and with VDDH 3.0 V from 0 to 3. The four CI corners meet
-the rows, the bcs conditions outside them do not, and these misses are on the pending list
-(crossing_ff_hot_low, crossing_tt_bcs).
+On the line before the third attempt the rppd sheet alone moved the best code from 1 to 3 (0 to 3 at VDDH
+3.0 V), and tt_bcs missed rms_amplitude_error with 0.401 and 0.405 dB. It now moves it from 1 to 2, and the
+worst figure is 0.301 dB.

@@ -174,7 +174,106 @@ stationary in the sheet (a switched T-pad needs 1.4 ohm series arms at 0.5 dB, l
 and each such bit adds two series switches to the reference loss, which is 8.69 dB of 10 at ss_hot on the
 extracted core), or the large pads' arms given switch shares that make them move against the small bits'
 mean in the states the comp section serves, with the replica drawn to match. Each redraws the core and sets
-the trims again on the extracted netlist. Neither is built, and the crossing rows stay on the pending list.
+the trims again on the extracted netlist. The third attempt, below, takes the second way.
+
+The third attempt draws the large pads off match. A bit's step depends only on its resistances over the port
+impedance, so scaling the rppd arms and the switches together is the same as scaling the 50 ohm the other
+way. With the pad's series switches cancelling the through path's, the step's sensitivity to the sheet is
+then minus its sensitivity to the port impedance. A matched pad is stationary there, and the through
+switches' loss leaves every T step about 0.05 dB heavy at -10% sheet, the same sign as the shunt bits. A pad
+whose arms both sit above the matched values is lighter at low sheet instead, while its switch cancellation
+holds to 0.04 dB per unit of log on-resistance (ideal two-ports with the kit's rppd contact resistance and a
+4.66 ohm switch, from an operating point of the 300 um switch at tt, in Python, 2026-12-24). The series arms
+of the 2, 8 and 16 dB pads are now 1.3 times their old values, with the shunt arms set to keep each step,
+so that the 2 dB step holds with the sheet and the 8 and 16 dB steps move against the 0.5 and 1 dB bits in
+the states that the comp section serves. The shunt arms of the two large pads were then made 0.07 dB heavier
+to bring the best code back to 2 at tt. The replica's pad arms are scaled with the line's (516 ohm series,
+1278 ohm shunt), which takes its attenuated arm to 2.25 kohm, and the reference arm's upper and lower
+resistors are set again (724 and 455 ohm), so that both first switches sit at the same level at the
+deciding trials and the tap crossing is at 2.50 at tt. An operating point of cir/replica.sp alone puts the
+crossing between 2.47 and 2.60 over tt, ss and ff, the three resistor corners, -40, 27 and 125 C and VDDH
+3.0, 3.3 and 3.6 V, so the pick stays 2.
+
+At 5.5 GHz with typical transistors the 8 dB state at code 0 is now -0.292 dB with bcs resistors and
+capacitors and -0.283 dB with wcs ones, where it was -0.139 and -0.301 dB. The 16 dB state is -0.288 and
+-0.154 dB (-0.206 and -0.292 dB before), and the 2 dB state +0.019 and +0.002 dB (-0.028 and -0.116 dB
+before). The best code now stays between 1 and 3 at every corner and crossing, and the pick is 2
+everywhere:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Best code, second attempt
+     - RMS error (dB), second attempt
+     - Best code, third attempt
+     - RMS error (dB), third attempt
+   * - tt
+     - 2
+     - 0.198
+     - 2
+     - 0.222
+   * - ss_hot
+     - 3
+     - 0.245
+     - 2
+     - 0.190
+   * - ff_cold
+     - 1
+     - 0.394
+     - 2
+     - 0.296
+   * - ss_cold
+     - 3
+     - 0.397
+     - 3
+     - 0.296
+   * - ss_cold at VDDH 3.0 V
+     - 3
+     - 0.381
+     - 3
+     - 0.279
+   * - ff_hot_low
+     - 0
+     - **0.429**
+     - 1
+     - 0.319
+   * - ss_bcs
+     - 1
+     - 0.398
+     - 2
+     - 0.296
+   * - ff_wcs
+     - 3
+     - 0.314
+     - 2
+     - 0.205
+   * - tt_bcs
+     - 1
+     - **0.401**
+     - 1
+     - 0.298
+   * - tt_bcs at VDDH 3.0 V
+     - 0
+     - **0.405**
+     - 1
+     - 0.301
+   * - tt_wcs
+     - 3
+     - 0.353
+     - 2
+     - 0.248
+
+The third attempt's figures are from ``signoff sim benches/crossings.toml sparam --corner
+tt,ss_hot,ff_cold,ss_cold,ff_hot_low,ss_bcs,ff_wcs,ss_cold_3v0,tt_bcs,tt_wcs --samples 0 -j 7`` on the
+extracted core (2026-12-24), the second attempt's from Crossings and the table above. The worst RMS error is
+now 0.319 dB against 0.429 dB, and no condition has less than 0.08 dB of margin. Phase and match moved
+as well. At tt, ss_hot, ff_cold and ss_cold the RMS phase error went from 1.95, 3.66, 1.40 and 2.32 deg to
+2.00, 2.00, 3.16 and 1.79 deg against the 6 deg row, since the off-match pads now lag their through states by
+up to 1.8 deg at tt. The return loss went from 19.2, 22.0, 17.9 and 17.2 dB to 19.5, 16.8, 17.7 and 16.8 dB,
+and the reference loss rose by at most 0.06 dB (the second attempt's figures from ``signoff sim
+signoff/shimstep.toml sparam`` at those corners on the line before the change, 2026-12-24). The calibration still cannot see the sheet, and what is left of its effect
+is the 0.5 and 1 dB bits' own error, 0.09 and 0.17 dB with typical transistors and bcs resistors, which no form of those bits can remove.
 
 DC pick one code above the search
 ---------------------------------

@@ -205,18 +205,19 @@ fix and its test or run.
      - The pick moved with VDDH and the line did not: at ss, -40 C and VDDH 3.0 V the pick was 6 and the best code
        4, so the calibrated error was worse than the uncalibrated one.
      - serious
-     - Both replica arms are 2 kohm with equal switches at equal DC levels, the rhigh trim is gone, and an always-on
+     - Both replica arms are equal (2.25 kohm) with equal switches at equal DC levels, the rhigh trim is gone, and an always-on
        leg loads the reference arm's input as the copy legs load the other. The tap crossing stays between codes
        3.45 and 3.61 over 81 process, resistor, temperature and VDDH conditions (before the divider was moved
-       one code down, see row 21). The line's best code still moves about two codes with 10% of rppd sheet,
-       which no on-chip ratio can see (doc note "Calibration blind to the rppd sheet").
+       one code down, see row 21). The line's best code moved about two codes with 10% of rppd sheet,
+       which no on-chip ratio can see, until the large pads were drawn off match (Design failures,
+       "Calibration blind to the rppd sheet"). It now stays between 1 and 3 at every corner and crossing.
      - pick_offset, pick_offset_low_supply and pick_offset_high_supply (sparam at every corner and at VDDH 3.0 and 3.6 V),
        rms_amplitude_error_slow_cold_low_supply, sparam printing the best code's score on the comp states and on
        all 64 states
    * - L4
      - The divider set a pick spread of 0.56 LSB sigma at tt, from 5.7 um2 rppd arms and a 0.66 um rhigh trim.
      - serious
-     - Every arm resistor is rppd of 19 um length and 10 to 26 um width in two halves, 190 to 500 um2 a half, for
+     - Every arm resistor is rppd of 19 um length and 7.8 to 22 um width in two halves, 150 to 420 um2 a half, for
        a common-centroid layout with dummies.
      - tap_crossing_spread (cal.crossing_lsb, sigma over 30 samples at tt)
    * - L5

@@ -535,12 +535,12 @@ GATE_RETURN = -66.0  # g_on under the comp copy, to the always-on leg
 DUMMY = 10.0
 PAIRS = [  # name, width, net at the head of the lower half, net at the head of the upper half
     ("src_rep", 10.015, "rep_in", "supply"),
-    ("ser_in", 25.235, "rep_a", "rep_c"),
-    ("shunt", 10.085, "vss", "rep_c"),
-    ("ser_out", 26.225, "rep_b", "rep_c"),
+    ("ser_in", 19.41, "rep_a", "rep_c"),
+    ("shunt", 7.835, "vss", "rep_c"),
+    ("ser_out", 20.175, "rep_b", "rep_c"),
     ("load", 10.015, "rep_tap", "vss"),
-    ("upper", 18.725, "ref_a", "ref_b"),
-    ("lower", 24.305, "vss", "ref_tap"),
+    ("upper", 13.84, "ref_a", "ref_b"),
+    ("lower", 22.015, "vss", "ref_tap"),
     ("src_ref", 10.015, "ref_in", "supply"),
 ]
 ROWS = (15.5, 44.3)  # bottom of the lower and upper row of halves
@@ -776,10 +776,10 @@ def replica(x):
 def draw():
     gap = 2.0
     bits = {}
-    bits["16"] = t_bit(0, "x16", ("n16_in", "n16_out"), ("t2", "t3"), (150, 15), (20, 2.494), (40, 2.27),
+    bits["16"] = t_bit(0, "x16", ("n16_in", "n16_out"), ("t2", "t3"), (150, 15), (20, 3.24), (40, 2.945),
                        (4.762, 4.762, 9.524), {"pad_a": (3.275, 3.275), "pad_b": (3.275, 3.275)})
     bits["05"] = shunt_bit(bits["16"].right + gap, "x05", "n05", "t2", 40, 4, (4, 4.415), 24)
-    bits["2"] = t_bit(bits["05"].right + gap, "x2", ("n2_in", "n2_out"), ("t2", "t3"), (50, 5), (150, 3.1), (8, 7.12),
+    bits["2"] = t_bit(bits["05"].right + gap, "x2", ("n2_in", "n2_out"), ("t2", "t3"), (50, 5), (150, 4.03), (8, 9.605),
                       (4.762, 4.762, 24), {"mid": (17.9, 10.0)})
     bits["1"] = shunt_bit(bits["2"].right + gap, "x1", "n1", "t2", 80, 8, (6, 2.86), 17.857)
     bits["4"] = t_bit(bits["1"].right + gap, "x4", ("n4_in", "n4_out"), ("t2", "t3"), (50, 5), (60, 2.427), (10, 3.59),
@@ -788,7 +788,7 @@ def draw():
                                                       (30, 3, 2, 2.685, 24, "t7"), (60, 6, 3, 1.785, 23.81, "t4")])
     middle = (node[0] + node[2]) / 2
     port("ncomp", middle - 2.5, node[1], middle + 2.5, node[3])
-    bits["8"] = t_bit(comp.right + gap, "x8", ("n8_in", "n8_out"), ("t2", "t3"), (100, 10), (40, 2.973), (20, 3.345),
+    bits["8"] = t_bit(comp.right + gap, "x8", ("n8_in", "n8_out"), ("t2", "t3"), (100, 10), (40, 3.865), (20, 4.305),
                       (4.762, 4.762, 14.286), {"mid": (5.395, 5.395)})
     replica_section, straps = replica(bits["8"].right + gap)
     right = replica_section.right

@@ -3,7 +3,8 @@
 shimstep is a self-calibrating 6-bit digital step attenuator IP for IHP SG13G2. It covers 0 to 31.5 dB in
 0.5 dB steps from 5 to 6 GHz at 50 ohm, and sits in each channel of a 5.8 GHz phased-array beamformer. The 8 dB
 and 16 dB bits are made 0.3 dB light, and a switched-shunt compensation section with a 0.1 dB LSB makes up the
-difference. Its 3-bit code is found at start-up by comparing a DC replica of the 8 dB section with a matched rppd
+difference. Their pads are drawn above the matched resistance, so that their steps move with the rppd sheet
+against the shunt bits' and the code best at RF stays within one code of the pick. Its 3-bit code is found at start-up by comparing a DC replica of the 8 dB section with a matched rppd
 divider, so the attenuation steps track process, supply and temperature. The line's switches are hv NMOS in
 isolated p-wells whose bodies and rings are tied off through high-value resistors, and series spiral inductors
 between the switch nodes make the chain a 50 ohm artificial line.
@@ -74,10 +75,11 @@ is 2 at every corner, and the RMS amplitude error with the code held at 2 (preca
 0.265 dB. The models' SOA check, on at the two 3.6 V corners, reports 2,081 excesses at ff_cold and 1,438 at
 ss_cold, because the hv devices see VDDH across their gate oxide, above the 3.0 V limit of the model cards.
 
-The RMS amplitude error meets its row at the four corners by 0.003 to 0.006 dB at ff_cold and ss_cold. The
-calibration follows the switches and not the rppd sheet against the 50 ohm ports, and the crossings with bcs
-resistors miss (Crossings). Every miss is on the list in `signoff/pending`, which CI prints, with its cause and
-the number of attempts. The Python model, the logic's sign-off bench, the OpenROAD flow and the datasheet are
+The calibration cannot see the rppd sheet against the 50 ohm ports, and with matched pads the crossings with
+bcs resistors missed the RMS amplitude row. The large pads are now drawn off match, and the worst RMS amplitude
+error over the corners and crossings is 0.319 dB (Design failures, "Calibration blind to the rppd sheet", and
+Crossings). Every miss is on the list in `signoff/pending`, which CI prints, with its cause and the number of
+attempts. The Python model, the logic's sign-off bench, the OpenROAD flow and the datasheet are
 not built yet. Design failures and their fixes are in doc/design_failures.rst, the review findings in
 doc/design_review.rst, the drawn core in doc/core_layout.rst and the crossing runs in doc/crossings.rst.
 
