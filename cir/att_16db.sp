@@ -9,7 +9,7 @@ xm_thru_shunt mid gp_sh vss body_thru_shunt sg13_hv_nmos w=150u l=0.45u ng=15 as
 xm_pad_in in gp_in pad_a body_pad_in sg13_hv_nmos w=300u l=0.45u ng=30 as=57p ad=57p ps=31.4u pd=31.4u ; as wide as the through switches, so that on-resistance shifts cancel between the paths
 xr_series_in pad_a pad_c vss rppd w=20u l=3.24u b=0 ; 1.3 times the matched arm, so that the step rises with the rppd sheet
 xr_series_out pad_c pad_b vss rppd w=20u l=3.24u b=0 ; 1.3 times the matched arm, so that the step rises with the rppd sheet
-xr_shunt pad_c vss vss rppd w=40u l=2.945u b=0 ; shunt arm, 0.3 dB light at 5.5 GHz in the line on the extracted core
+xr_shunt pad_c vss vss rppd w=40u l=2.945u b=0 ; shunt arm, 0.24 dB light at 5.5 GHz in the line on the extracted core
 xm_pad_out pad_b gp_out out body_pad_out sg13_hv_nmos w=300u l=0.45u ng=30 as=57p ad=57p ps=31.4u pd=31.4u ; matches the input switch
 xc_pad_in pad_a vss cap_cmim w=3.275u l=3.275u ; 16.6 fF, pad state at -1.0 to -1.5 deg from 5 to 6 GHz on the extracted core
 xc_pad_out pad_b vss cap_cmim w=3.275u l=3.275u ; 16.6 fF, pad state at -1.0 to -1.5 deg from 5 to 6 GHz on the extracted core

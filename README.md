@@ -30,8 +30,9 @@ Two runs give the figures below, and every figure says which:
 - **ext**: the RF core drawn by `layout/core.py` and extracted (Magic, capacitance, one isolbox for each drawn
   well, the fingers of each switch merged into one device as the schematic draws it), with the line inductors on
   the project's model and every other block on the schematic. From the run of `signoff run
-  signoff/shimstep.toml` that `.ci/run` made in a clean clone of commit aff353c on 2026-12-23 (verdict
-  SIGNOFF OPEN; spec section 1645 s, faults 732 s, the whole CI run 2438 s on 8 cores).
+  signoff/shimstep.toml` that `.ci/run` made in a clean clone of commit 18747a6 on 2026-12-24, with the large
+  pads drawn off match (verdict SIGNOFF OPEN; spec section 1573 s, faults 534 s, the whole CI run 2168 s and
+  235 core-minutes on 8 cores).
 - **sch**: the whole circuit on the schematic (kit transistors with estimated junction areas and wire loads), from
   the clean-clone CI run of the first landing (commit 272dbae, 2026-12-22), before the replica, comparator and
   reset were redesigned. The schematic has none of the drawn wiring and is no longer a model of the line
@@ -41,38 +42,38 @@ Blocks outside the core (shifters, detector, comparator, reset, controller) are 
 
 | row | limit | tt sch | tt ext | ss_hot sch | ss_hot ext | ff_cold sch | ff_cold ext | ss_cold sch | ss_cold ext | bench |
 |---|---|---|---|---|---|---|---|---|---|---|
-| RMS amplitude error, 64 states, 5 to 6 GHz | 0.4 dB max | 0.213 | 0.198 | 0.209 | 0.245 | 0.235 | 0.394 | 0.248 | 0.397 | sparam |
-| RMS phase error | 6 deg max | 1.04 | 1.95 | 2.30 | 3.66 | 1.83 | 1.40 | 1.30 | 2.32 | sparam |
-| return loss, both ports, all states | 10 dB min | 16.2 | 19.2 | 16.8 | 22.0 | 14.8 | 17.9 | 15.8 | 17.2 | sparam |
-| reference loss at 6 GHz | 10 dB max | 6.31 | 6.89 | 7.78 | 8.69 | 5.44 | 5.87 | 5.73 | 6.29 | sparam |
-| pick offset from the best code at RF (own row) | 1 LSB max | 0 | 0 | 0 | 1 | 0 | 1 | 0 | 1 | sparam |
-| pick offset at VDDH 3.0 / 3.6 V (own rows) | 1 LSB max | | 0 / 0 | | 1 / 1 | | 1 / 1 | | 1 / 1 | sparam |
-| RMS amplitude error at VDDH 3.0 V (own row) | 0.4 dB max | | | | | | | | 0.381 | sparam |
-| calibration time from reset release | 15 us max | 1.77 | 1.70 | 1.79 | 1.70 | 1.79 | 1.80 | 1.74 | 1.70 | cal |
+| RMS amplitude error, 64 states, 5 to 6 GHz | 0.4 dB max | 0.213 | 0.222 | 0.209 | 0.190 | 0.235 | 0.296 | 0.248 | 0.296 | sparam |
+| RMS phase error | 6 deg max | 1.04 | 2.00 | 2.30 | 2.00 | 1.83 | 3.16 | 1.30 | 1.79 | sparam |
+| return loss, both ports, all states | 10 dB min | 16.2 | 19.5 | 16.8 | 16.8 | 14.8 | 17.7 | 15.8 | 16.8 | sparam |
+| reference loss at 6 GHz | 10 dB max | 6.31 | 6.94 | 7.78 | 8.74 | 5.44 | 5.93 | 5.73 | 6.34 | sparam |
+| pick offset from the best code at RF (own row) | 1 LSB max | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 1 | sparam |
+| pick offset at VDDH 3.0 / 3.6 V (own rows) | 1 LSB max | | 0 / 0 | | - / 0 | | 0 / - | | 1 / - | sparam |
+| RMS amplitude error at VDDH 3.0 V (own row) | 0.4 dB max | | | | | | | | 0.279 | sparam |
+| calibration time from reset release | 15 us max | 1.77 | 1.70 | 1.79 | 1.80 | 1.79 | 1.80 | 1.74 | 1.80 | cal |
 | calibration code against the DC pick | 1 LSB max | 1 | 0 | 0 | 0 | 0 | 0 | 1 | 0 | cal |
 | calibration code, 30 samples at tt | 1 LSB max | 2 (missed) | 0 (1.70 to 1.80 us) | | | | | | | cal |
-| tap crossing sigma, 30 samples at tt (own row) | 0.25 LSB max | | 0.083 | | | | | | | cal |
+| tap crossing sigma, 30 samples at tt (own row) | 0.25 LSB max | | 0.080 | | | | | | | cal |
 | whole circuit, failed sequence checks | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | chip |
-| whole circuit, worst burst error at 5.8 GHz | 0.5 dB max at tt | 0.238 | 0.104 | | 0.225 | | 0.333 | | 0.387 | chip |
+| whole circuit, worst burst error at 5.8 GHz | 0.5 dB max at tt | 0.238 | 0.135 | | 0.148 | | 0.214 | | 0.166 | chip |
 | idle current, both supplies | 20 uA max at tt | 6.16 | 7.66 | | 5.60 | | 10.9 | | 8.19 | chip |
 | level-shifter failures, 200 samples | 0 | | | | | | | 0 | 0 | levelshift |
-| gate settling to 10%, worst of 200 samples | 50 ns max | | | | | | | 43.0 | 46.1 | levelshift |
+| gate settling to 10%, worst of 200 samples | 50 ns max | | | | | | | 43.0 | 45.0 | levelshift |
 | reset hold after the later supply, 1 us to 1 ms ramps | 0.2 us min | 8.15 | 8.46 | 9.28 | 9.13 | 5.55 | 5.94 | 15.2 | 14.9 | por |
 | the 1 ms ramps alone, VDDH later / VDDL later | 0.2 us min | | 148 / 160 | | 207 / 231 | | 124 / 129 | | 160 / 177 | por |
 | hold after a dip that recovers at a 1 ms rate (own row) | 0.2 us min | | 145.8 | | 192.8 | | 123.2 | | 159.7 | por_recovery |
-| input P1dB at 5.8 GHz (stretch) | 12 dBm min | 16.9 | 17.6 | | | | | | | p1db |
+| input P1dB at 5.8 GHz (stretch) | 12 dBm min | 16.9 | 18.0 | | | | | | | p1db |
 | comparator offset sigma, 30 samples (own row) | 1.2 mV max | 0.84 | 0.734 | | | | | | | cmpoffset |
 | line return loss at 6 GHz (own row) | 14 dB min | 14.6 | 14.6 | | | | | | | line |
 
-In the ext columns the blocks outside the core are on the schematic too. In the sch columns the reset had
+In the ext columns the blocks outside the core are on the schematic too. A dash marks a supply end at which that corner already runs. In the sch columns the reset had
 neither its 1 ms ramps nor its ramp-end detector. Bold figures miss their limit. The burst error and the idle
 current are judged at tt only, and the other corners are printed. The reset's decks run with tighter
 charge, truncation and voltage tolerances than ngspice's defaults, after runs at ss and -40 C lost their step
 (Design failures, "Steps lost as the reset's trigger flipped").
 
-Printed and not judged, ext: the best code at RF is 2, 3, 1 and 3 at tt, ss_hot, ff_cold and ss_cold, the pick
-is 2 at every corner, and the RMS amplitude error with the code held at 2 (precal) is 0.095, 0.137, 0.279 and
-0.265 dB. The models' SOA check, on at the two 3.6 V corners, reports 2,081 excesses at ff_cold and 1,438 at
+Printed and not judged, ext: the best code at RF is 2, 2, 2 and 3 at tt, ss_hot, ff_cold and ss_cold, the pick
+is 2 at every corner, and the RMS amplitude error with the code held at 2 (precal) is 0.085, 0.112, 0.203 and
+0.160 dB. The models' SOA check, on at the two 3.6 V corners, reports 1,464 excesses at ff_cold and 1,900 at
 ss_cold, because the hv devices see VDDH across their gate oxide, above the 3.0 V limit of the model cards.
 
 The calibration cannot see the rppd sheet against the 50 ohm ports, and with matched pads the crossings with
