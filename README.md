@@ -1,13 +1,13 @@
 # shimstep
 
-shimstep is a self-calibrating 6-bit digital step attenuator IP for IHP SG13G2. It covers 0 to 31.5 dB in
-0.5 dB steps from 5 to 6 GHz at 50 ohm, and sits in each channel of a 5.8 GHz phased-array beamformer. The 8 dB
-and 16 dB bits are made 0.3 dB light, and a switched-shunt compensation section with a 0.1 dB LSB makes up the
-difference. Their pads are drawn above the matched resistance, so that their steps move with the rppd sheet
-against the shunt bits' and the code best at RF stays within one code of the pick. Its 3-bit code is found at start-up by comparing a DC replica of the 8 dB section with a matched rppd
-divider, so the attenuation steps track process, supply and temperature. The line's switches are hv NMOS in
-isolated p-wells whose bodies and rings are tied off through high-value resistors, and series spiral inductors
-between the switch nodes make the chain a 50 ohm artificial line.
+shimstep is a self-calibrating 6-bit digital step attenuator IP for IHP SG13G2. It covers 0 to 31.5 dB in 0.5 dB
+steps from 5 to 6 GHz at 50 ohm, and sits in each channel of a 5.8 GHz phased-array beamformer. The 8 dB and 16 dB
+bits are made 0.3 dB light, and a switched-shunt compensation section with a 0.1 dB LSB makes up the difference.
+Their pads are drawn above the matched resistance, so that their steps move with the rppd sheet against the shunt
+bits' and the code best at RF stays within one code of the pick. Its 3-bit code is found at start-up by comparing a
+DC replica of the 8 dB section with a matched rppd divider, so the attenuation steps track process, supply and
+temperature. The line's switches are hv NMOS in isolated p-wells whose bodies and rings are tied off through
+high-value resistors, and series spiral inductors between the switch nodes make the chain a 50 ohm artificial line.
 
 ## Block diagram
 
@@ -65,11 +65,11 @@ Blocks outside the core (shifters, detector, comparator, reset, controller) are 
 | comparator offset sigma, 30 samples (own row) | 1.2 mV max | 0.84 | 0.734 | | | | | | | cmpoffset |
 | line return loss at 6 GHz (own row) | 14 dB min | 14.6 | 14.6 | | | | | | | line |
 
-In the ext columns the blocks outside the core are on the schematic too. A dash marks a supply end at which that corner already runs. In the sch columns the reset had
-neither its 1 ms ramps nor its ramp-end detector. Bold figures miss their limit. The burst error and the idle
-current are judged at tt only, and the other corners are printed. The reset's decks run with tighter
-charge, truncation and voltage tolerances than ngspice's defaults, after runs at ss and -40 C lost their step
-(Design failures, "Steps lost as the reset's trigger flipped").
+In the ext columns the blocks outside the core are on the schematic too. A dash marks a supply end at which that
+corner already runs. In the sch columns the reset had neither its 1 ms ramps nor its ramp-end detector. Bold
+figures miss their limit. The burst error and the idle current are judged at tt only, and the other corners are
+printed. The reset's decks run with tighter charge, truncation and voltage tolerances than ngspice's defaults,
+after runs at ss and -40 C lost their step (Design failures, "Steps lost as the reset's trigger flipped").
 
 Printed and not judged, ext: the best code at RF is 2, 2, 2 and 3 at tt, ss_hot, ff_cold and ss_cold, the pick
 is 2 at every corner, and the RMS amplitude error with the code held at 2 (precal) is 0.085, 0.112, 0.203 and
